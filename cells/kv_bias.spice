@@ -1,0 +1,117 @@
+* kv_bias: PTAT bias, cascode gate follower and leakage replica mirror
+
+.subckt kv_bias VDD VSS VB VO CAS NBIAS PBIAS NREF C1 C2 LK
+
+* PTAT replica, 8 units at the Q2 density
+XQP1 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP2 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP3 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP4 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP5 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP6 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP7 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP8 CP VB EP VSS npn13G2 Nx=1 selft=0
+XMCP PBIAS CAS CP VSS sg13_hv_nmos w=4u l=1u ng=1
+
+* PMOS bias mirror
+XMP0 PBIAS PBIAS VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+XMP1 NBIAS PBIAS VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+* NBIAS unit, copied by the tail and the cascode bias
+XMN0 NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=8u ng=1
+
+* CAS follower
+* Fed from VDD through XRF and not from the PTAT bias, because QP hangs on CAS
+XRF VDD CAS VSS rppd w=0.5u l=1920u b=0 m=1
+XMF NREF VO CAS CAS sg13_hv_pmos w=2u l=4u ng=1
+* follower current, reference for the start-up
+XMNF NREF NREF VSS VSS sg13_hv_nmos w=4u l=8u ng=1
+
+* Leakage replica mirror, cascoded, 25 units in and 128 and 16 out
+XML0 LA LA VDD VDD sg13_hv_pmos w=2.5u l=4u ng=1
+XML0C LK LK LA VDD sg13_hv_pmos w=2.5u l=4u ng=1
+XML1 LB1 LA VDD VDD sg13_hv_pmos w=12.8u l=4u ng=2
+XML1C C1 LK LB1 VDD sg13_hv_pmos w=12.8u l=4u ng=2
+XML2 LB2 LA VDD VDD sg13_hv_pmos w=1.6u l=4u ng=1
+XML2C C2 LK LB2 VDD sg13_hv_pmos w=1.6u l=4u ng=1
+
+* R_P, 76 units for about 1 uA
+* begin generated ptat
+XRP_1 EP rp_1 VSS rppd w=1u l=20u b=0 m=1
+XRP_2 rp_1 rp_2 VSS rppd w=1u l=20u b=0 m=1
+XRP_3 rp_2 rp_3 VSS rppd w=1u l=20u b=0 m=1
+XRP_4 rp_3 rp_4 VSS rppd w=1u l=20u b=0 m=1
+XRP_5 rp_4 rp_5 VSS rppd w=1u l=20u b=0 m=1
+XRP_6 rp_5 rp_6 VSS rppd w=1u l=20u b=0 m=1
+XRP_7 rp_6 rp_7 VSS rppd w=1u l=20u b=0 m=1
+XRP_8 rp_7 rp_8 VSS rppd w=1u l=20u b=0 m=1
+XRP_9 rp_8 rp_9 VSS rppd w=1u l=20u b=0 m=1
+XRP_10 rp_9 rp_10 VSS rppd w=1u l=20u b=0 m=1
+XRP_11 rp_10 rp_11 VSS rppd w=1u l=20u b=0 m=1
+XRP_12 rp_11 rp_12 VSS rppd w=1u l=20u b=0 m=1
+XRP_13 rp_12 rp_13 VSS rppd w=1u l=20u b=0 m=1
+XRP_14 rp_13 rp_14 VSS rppd w=1u l=20u b=0 m=1
+XRP_15 rp_14 rp_15 VSS rppd w=1u l=20u b=0 m=1
+XRP_16 rp_15 rp_16 VSS rppd w=1u l=20u b=0 m=1
+XRP_17 rp_16 rp_17 VSS rppd w=1u l=20u b=0 m=1
+XRP_18 rp_17 rp_18 VSS rppd w=1u l=20u b=0 m=1
+XRP_19 rp_18 rp_19 VSS rppd w=1u l=20u b=0 m=1
+XRP_20 rp_19 rp_20 VSS rppd w=1u l=20u b=0 m=1
+XRP_21 rp_20 rp_21 VSS rppd w=1u l=20u b=0 m=1
+XRP_22 rp_21 rp_22 VSS rppd w=1u l=20u b=0 m=1
+XRP_23 rp_22 rp_23 VSS rppd w=1u l=20u b=0 m=1
+XRP_24 rp_23 rp_24 VSS rppd w=1u l=20u b=0 m=1
+XRP_25 rp_24 rp_25 VSS rppd w=1u l=20u b=0 m=1
+XRP_26 rp_25 rp_26 VSS rppd w=1u l=20u b=0 m=1
+XRP_27 rp_26 rp_27 VSS rppd w=1u l=20u b=0 m=1
+XRP_28 rp_27 rp_28 VSS rppd w=1u l=20u b=0 m=1
+XRP_29 rp_28 rp_29 VSS rppd w=1u l=20u b=0 m=1
+XRP_30 rp_29 rp_30 VSS rppd w=1u l=20u b=0 m=1
+XRP_31 rp_30 rp_31 VSS rppd w=1u l=20u b=0 m=1
+XRP_32 rp_31 rp_32 VSS rppd w=1u l=20u b=0 m=1
+XRP_33 rp_32 rp_33 VSS rppd w=1u l=20u b=0 m=1
+XRP_34 rp_33 rp_34 VSS rppd w=1u l=20u b=0 m=1
+XRP_35 rp_34 rp_35 VSS rppd w=1u l=20u b=0 m=1
+XRP_36 rp_35 rp_36 VSS rppd w=1u l=20u b=0 m=1
+XRP_37 rp_36 rp_37 VSS rppd w=1u l=20u b=0 m=1
+XRP_38 rp_37 rp_38 VSS rppd w=1u l=20u b=0 m=1
+XRP_39 rp_38 rp_39 VSS rppd w=1u l=20u b=0 m=1
+XRP_40 rp_39 rp_40 VSS rppd w=1u l=20u b=0 m=1
+XRP_41 rp_40 rp_41 VSS rppd w=1u l=20u b=0 m=1
+XRP_42 rp_41 rp_42 VSS rppd w=1u l=20u b=0 m=1
+XRP_43 rp_42 rp_43 VSS rppd w=1u l=20u b=0 m=1
+XRP_44 rp_43 rp_44 VSS rppd w=1u l=20u b=0 m=1
+XRP_45 rp_44 rp_45 VSS rppd w=1u l=20u b=0 m=1
+XRP_46 rp_45 rp_46 VSS rppd w=1u l=20u b=0 m=1
+XRP_47 rp_46 rp_47 VSS rppd w=1u l=20u b=0 m=1
+XRP_48 rp_47 rp_48 VSS rppd w=1u l=20u b=0 m=1
+XRP_49 rp_48 rp_49 VSS rppd w=1u l=20u b=0 m=1
+XRP_50 rp_49 rp_50 VSS rppd w=1u l=20u b=0 m=1
+XRP_51 rp_50 rp_51 VSS rppd w=1u l=20u b=0 m=1
+XRP_52 rp_51 rp_52 VSS rppd w=1u l=20u b=0 m=1
+XRP_53 rp_52 rp_53 VSS rppd w=1u l=20u b=0 m=1
+XRP_54 rp_53 rp_54 VSS rppd w=1u l=20u b=0 m=1
+XRP_55 rp_54 rp_55 VSS rppd w=1u l=20u b=0 m=1
+XRP_56 rp_55 rp_56 VSS rppd w=1u l=20u b=0 m=1
+XRP_57 rp_56 rp_57 VSS rppd w=1u l=20u b=0 m=1
+XRP_58 rp_57 rp_58 VSS rppd w=1u l=20u b=0 m=1
+XRP_59 rp_58 rp_59 VSS rppd w=1u l=20u b=0 m=1
+XRP_60 rp_59 rp_60 VSS rppd w=1u l=20u b=0 m=1
+XRP_61 rp_60 rp_61 VSS rppd w=1u l=20u b=0 m=1
+XRP_62 rp_61 rp_62 VSS rppd w=1u l=20u b=0 m=1
+XRP_63 rp_62 rp_63 VSS rppd w=1u l=20u b=0 m=1
+XRP_64 rp_63 rp_64 VSS rppd w=1u l=20u b=0 m=1
+XRP_65 rp_64 rp_65 VSS rppd w=1u l=20u b=0 m=1
+XRP_66 rp_65 rp_66 VSS rppd w=1u l=20u b=0 m=1
+XRP_67 rp_66 rp_67 VSS rppd w=1u l=20u b=0 m=1
+XRP_68 rp_67 rp_68 VSS rppd w=1u l=20u b=0 m=1
+XRP_69 rp_68 rp_69 VSS rppd w=1u l=20u b=0 m=1
+XRP_70 rp_69 rp_70 VSS rppd w=1u l=20u b=0 m=1
+XRP_71 rp_70 rp_71 VSS rppd w=1u l=20u b=0 m=1
+XRP_72 rp_71 rp_72 VSS rppd w=1u l=20u b=0 m=1
+XRP_73 rp_72 rp_73 VSS rppd w=1u l=20u b=0 m=1
+XRP_74 rp_73 rp_74 VSS rppd w=1u l=20u b=0 m=1
+XRP_75 rp_74 rp_75 VSS rppd w=1u l=20u b=0 m=1
+XRP_76 rp_75 VSS VSS rppd w=1u l=20u b=0 m=1
+* end generated ptat
+
+.ends kv_bias
