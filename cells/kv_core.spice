@@ -10,16 +10,18 @@ XMC2 D2 CAS C2 VSS sg13_hv_nmos w=32u l=1u ng=4
 * dummy ring collectors, same density as XMC1
 XMCL LK CAS CD VSS sg13_hv_nmos w=4u l=1u ng=1
 
-* Input pair, 800 um2 each for offset
-XM1 O1N D1 TAIL VSS sg13_hv_nmos w=80u l=10u ng=8
-XM2 O1P D2 TAIL VSS sg13_hv_nmos w=80u l=10u ng=8
+* Input pair, 200 um2 each
+* An 800 um2 pair puts 2.3 pF on D1, a 150 kHz pole behind R_C1 that the loop can't cross.
+* At 200 um2 D1 carries 0.33 pF and the offset stays within the sigma budget.
+XM1 O1N D1 TAIL VSS sg13_hv_nmos w=20u l=10u ng=2
+XM2 O1P D2 TAIL VSS sg13_hv_nmos w=20u l=10u ng=2
 * edge dummies
 XMD1 VSS VSS VSS VSS sg13_hv_nmos w=10u l=10u ng=1
 XMD2 VSS VSS VSS VSS sg13_hv_nmos w=10u l=10u ng=1
 
 * Sense node time constants
 * XCD2 makes RC2*C(D2) equal RC1*C(D1), whose capacitance is mostly the gate of XM1
-XCD2 D2 VSS cap_cmim w=30u l=30u
+XCD2 D2 VSS cap_cmim w=42u l=42u
 
 * R2 fine part, sets the zero-TC point with the mid code
 XR2F R2T T5 VSS rppd w=1u l=2.6u b=0 m=1

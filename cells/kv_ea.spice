@@ -1,6 +1,6 @@
 * kv_ea: error amplifier load, second stage, compensation and divider
 
-.subckt kv_ea VDD VSS TAIL O1P O1N VO VB ICONST IBUF NBIAS HOLD
+.subckt kv_ea VDD VSS TAIL O1P O1N G6 VO VB ICONST IBUF NBIAS HOLD
 
 * Tail, one NBIAS unit
 XMT TAIL NBIAS VSS VSS sg13_hv_nmos w=4u l=8u ng=1
@@ -18,22 +18,26 @@ XMPN PCASC NBIAS VSS VSS sg13_hv_nmos w=4u l=8u ng=1
 XMPP PCASC PCASC VDD VDD sg13_hv_pmos w=1u l=10u ng=1
 
 * Second stage and its copies, 1.6 uA units
-XM6 VO O1P VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+* Units of 2u/4u keep gm6 low, which damps the pole pair of the cascode compensation
+* G6 is wired to O1P at the top level. It is a port of its own so that the loop bench can
+* break every loop through the amplifier at one place.
+XM6 VO G6 VDD VDD sg13_hv_pmos w=8u l=4u ng=4
 * two units for the curvature current
-XM6C ICONST O1P VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+XM6C ICONST G6 VDD VDD sg13_hv_pmos w=4u l=4u ng=2
 * one unit for the buffer
-XM6B IBUF O1P VDD VDD sg13_hv_pmos w=10u l=2u ng=1
+XM6B IBUF G6 VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 
 * Start-up hold, pulls the second stage off while HOLD is low
-XMH O1P HOLD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XMH G6 HOLD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
-* Cascode compensation into S4
+* Cascode compensation into S4, 5.8 pF with 50 kohm
 XRZ VO CZ VSS rppd w=0.5u l=96u b=0 m=1
-XCC CZ S4 cap_cmim w=52u l=52u
+XCC CZ S4 cap_cmim w=62u l=62u
 * Same network from S3 to VSS. S4 follows VDD, so XCC alone would draw supply ripple
 * current into the output side. The copy on the diode side is mirrored onto S4 and cancels it.
+* XCCD is about 1.24 times XCC, the ratio that gave the best rejection at 10 kHz at tt.
 XRZD S3 CZD VSS rppd w=0.5u l=96u b=0 m=1
-XCCD CZD VSS cap_cmim w=52u l=52u
+XCCD CZD VSS cap_cmim w=69u l=69u
 
 * Divider fine part, sets A near 1.196
 XRAF RAT VB VSS rppd w=1u l=17.6u b=0 m=1
@@ -41,6 +45,11 @@ XRAF RAT VB VSS rppd w=1u l=17.6u b=0 m=1
 * Estimated wire loads
 XWVO VO VSS cap_cmim w=5.8u l=5.8u
 XWO1P O1P VSS cap_cmim w=3.7u l=3.7u
+
+* Gate damping, 5.4 pF to VDD
+* It lowers the pole pair of the cascode compensation below the cascode pole at S4, and
+* being returned to VDD it lets G6 follow the supply.
+XCG G6 VDD cap_cmim w=60u l=60u
 
 * Divider, R_A 5 units plus the fine part over R_B 30 units
 * begin generated divider
