@@ -1,5 +1,4 @@
 * loop_core: core loop gain, Tian probe between the first stage and the second-stage gates
-.temp 27
 
 * leaf cells wired as in cells/kakvolt.spice, with O1P split at the probe
 Xcore vdd 0 vb e cas d1 d2 tail o1p o1n t1 t2 t3 t4 t5 c1 c2 lk kv_core
@@ -27,6 +26,7 @@ rload vref 0 240k
 cload vref 0 20p
 
 .nodeset v(vo)=1.2 v(vb)=1.0 v(e)=0.4 v(cas)=2.2 v(vref)=1.2 v(hold)={vdd} v(xstart.sn)={vdd}
++ v(d1)={vdd-0.5} v(d2)={vdd-0.5} v(o1p)={vdd-0.85} v(o1n)={vdd-0.7} v(tail)={vdd-1.5} v(pbias)={vdd-0.9}
 
 .control
 op

@@ -1,6 +1,5 @@
 * psrr: supply rejection at the VREF pin, ripple on the supply source
 .include cells/kakvolt.spice
-.temp 27
 
 vsup sup 0 dc {vdd} ac 1
 rsup sup vdd 10
@@ -14,6 +13,7 @@ rload vref 0 240k
 cload vref 0 20p
 
 .nodeset v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.4 v(x1.cas)=2.2 v(vref)=1.2 v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}
++ v(x1.d1)={vdd-0.5} v(x1.d2)={vdd-0.5} v(x1.o1p)={vdd-0.85} v(x1.o1n)={vdd-0.7} v(x1.tail)={vdd-1.5} v(x1.pbias)={vdd-0.9}
 
 .control
 op

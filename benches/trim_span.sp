@@ -1,6 +1,5 @@
 * trim_span: untrimmed VREF at mid code and the trim range, 27 C
 .include cells/kakvolt.spice
-.temp 27
 
 * supply and trim pins through source impedances
 vsup sup 0 {vdd}
@@ -22,6 +21,7 @@ rload vref 0 240k
 cload vref 0 20p
 
 .nodeset v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.4 v(x1.cas)=2.2 v(vref)=1.2 v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}
++ v(x1.d1)={vdd-0.5} v(x1.d2)={vdd-0.5} v(x1.o1p)={vdd-0.85} v(x1.o1n)={vdd-0.7} v(x1.tail)={vdd-1.5} v(x1.pbias)={vdd-0.9}
 
 .control
 dc vcode 0 31 1
