@@ -44,6 +44,10 @@ else
   echo "vref_mid_v = $&vmid"
   echo "span_high_mv = $&span_high"
   echo "span_low_mv = $&span_low"
+  let vb_mid = v(x1.vb)[16]
+  let e_mid = v(x1.e)[16]
+  echo "vb_mid_v = $&vb_mid"
+  echo "e_mid_v = $&e_mid"
 end
 .endc
 .end

@@ -1,0 +1,106 @@
+Kakvolt design notes
+====================
+
+Kakvolt is a Brokaw bandgap with a curvature branch and a unity-gain output
+buffer. The error amplifier (EA) holds equal drops of 0.5 V across R_C1 and
+R_C2, so Q2 (64 units) carries eight times the current of Q1 (512 units) and
+the density ratio is 64. The EA output VO feeds the npn bases through the
+divider R_A/R_B, and the buffer copies VO to the VREF pin. Every figure below
+is from the schematic at tt (3.3 V, 27 C) unless another corner is named.
+
+Operating point
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node or branch
+     - Value
+   * - VO, VB, E at mid code
+     - 1.202 V, 1.005 V, 0.392 V
+   * - Collectors C1, C2
+     - 1.30 V
+   * - CAS
+     - 2.25 V
+   * - Q1, Q2, Q3 currents
+     - 1.1 uA, 8.8 uA, 3.2 uA
+   * - Divider current (R_A + R_B = 188 kohm)
+     - 6.4 uA
+   * - Supply current less the load
+     - 37 uA
+
+Cells and ports
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Contents
+   * - kv_core
+     - VDD VSS VB E CAS D1 D2 TAIL O1P O1N T1..T5 C1 C2 LK
+     - npn array with its dummy ring, R1, R2 and the trim segments, R_C1 and
+       R_C2, XCD2, the collector cascodes and the EA input pair
+   * - kv_trim
+     - VSS T1..T5 TRIM4..TRIM0
+     - five NMOS switches across the binary segments
+   * - kv_ea
+     - VDD VSS TAIL O1P O1N G6 VO VB ICONST IBUF NBIAS HOLD
+     - tail, cascoded load mirror, M6 and its copies, compensation, divider
+   * - kv_bias
+     - VDD VSS VB VO CAS NBIAS PBIAS NREF C1 C2 LK
+     - PTAT bias from QP, CAS follower, leakage replica mirror
+   * - kv_curv
+     - VDD VSS VB E CAS ICONST
+     - Q3 with its cascode, R3 and the constant-current sink
+   * - kv_start
+     - VDD VSS VO PBIAS NREF HOLD
+     - bias sense, HOLD driver and injector
+   * - kv_buf
+     - VDD VSS VO VREF FB IBUF
+     - two-stage Miller follower
+
+Three ports differ from the plan. kv_ea has G6, the gate node of M6 and its
+copies, which the top level ties to O1P. It is a port so that loop_core can
+break every loop through the amplifier at one place (see below). kv_bias and
+kv_start share NREF, the gate of the NMOS diode that carries the CAS follower's
+current, which the start-up uses as its reference. kv_buf has FB, its inverting
+input, which the top level ties to VREF so that loop_buf can break the buffer
+loop.
+
+Changes from the plan
+---------------------
+
+Curvature branch
+   I_CONST is two M6 units (3.2 uA) and Q3 has 24 units, so Q3 runs at the
+   current density of Q2. R3 then carries only the V_T ln T term and a small
+   constant part. With Q3 at half of Q2's density, the constant current in R3
+   loaded Q3 and the correction saturated. R2/R3 is near 2 rather than 1.26
+   because Q3's own V_T/I3 (8 kohm) sits in series with R3.
+
+Input pair
+   The plan asked for about 800 um2 per EA device. On the input pair that
+   puts 2.3 pF on D1, whose pole behind R_C1 then sits at 150 kHz. The pair is
+   200 um2 per device, which gives 0.33 pF on D1 and a pole near 1 MHz, and
+   costs about 0.3 mV of sigma at VREF. The load mirror keeps 800 um2.
+
+Compensation
+   The cascode compensation of the plan is kept (XCC with XRZ into S4), with
+   the matching XCCD and XRZD from S3 to VSS that cancel the supply current
+   which XCC draws from S4. The cascode at S4 runs at 0.5 uA, so the pole pair
+   that XCC forms with it and the load on VO was nearly undamped. Smaller M6
+   units and a 5.4 pF capacitor from G6 to VDD damp it. The capacitor is
+   returned to VDD, so G6 keeps following the supply.
+
+Where the core loop is broken
+   ICONST is a copy of M6. Through Q3 and R3 it moves E, so the amplifier also
+   closes a second loop around itself that does not pass through VB. A probe
+   at VB sees only the ratio of the two paths (28 dB), so loop_core breaks the
+   loop between O1P and G6, where the main loop, the curvature path and the
+   compensation all pass.
+
+Measured results
+----------------
+
+The results table in the README gives every figure with the run that made it.
