@@ -19,13 +19,32 @@ ecoll pc 0 x1.c1 0 1
 vsub psub 0 0
 xprobe pc pb pe psub npn13G2 Nx=1 selft=0
 
-.nodeset v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.4 v(x1.cas)=2.2 v(vref)=1.2 v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}
-+ v(x1.d1)={vdd-0.5} v(x1.d2)={vdd-0.5} v(x1.o1p)={vdd-0.85} v(x1.o1n)={vdd-0.7} v(x1.tail)={vdd-1.5} v(x1.pbias)={vdd-0.9}
+* Guesses for 125 C, where this bench runs at every corner, from settled power-ups at
+* ss_cold and ff_hot process.
+* Without those on the start-up nodes and the buffer's zero node, Newton can fail and
+* ngspice falls back to a transient operating point, which leaves the injector on.
+.nodeset v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.54 v(x1.cas)=2.15 v(vref)=1.2 v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}
++ v(x1.d1)={vdd-0.69} v(x1.d2)={vdd-0.69} v(x1.o1p)={vdd-1.1} v(x1.o1n)={vdd-0.55} v(x1.tail)={vdd-1.6} v(x1.pbias)={vdd-0.9}
++ v(x1.xstart.r)={vdd} v(x1.xstart.f)={vdd} v(x1.xstart.y)=0 v(x1.xstart.na)=0 v(x1.xstart.nj)=0 v(x1.xstart.nk)=0
++ v(x1.xstart.pk)=1.2 v(x1.xstart.pb1)={vdd-0.9} v(x1.xbuf.stage1)=0.5 v(x1.xbuf.zero)=0.5 v(x1.c1)=1.3 v(x1.c2)=1.3
++ v(x1.xea.czd)={vdd-0.55} v(x1.xea.cz)=1.2 v(x1.xea.s3)={vdd-0.55} v(x1.xea.s4)={vdd-0.8}
 
 .control
+* If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
+* point. By default that runs 10 us, too short for the start-up's fade; this one runs
+* 200 us. Its supply ramp stays off: with it on, the next analysis of the same run (the
+* ac after op) solved to every node at zero. The check on F below still
+* rejects a run that did not settle.
+optran 1 1 1 0.5u 200u 0
 op
 if v(x1.vo) < 1
   echo "error: VO below 1 V at the operating point"
+  quit 1
+end
+* A failed operating point falls back to a short transient, which leaves the start-up
+* injector half on. In a true one F sits at VDD.
+if v(x1.xstart.f) < v(vdd) - 0.2
+  echo "error: the start-up injector is not off at the operating point"
   quit 1
 end
 let leak = 512 * i(vsub) * 1e9

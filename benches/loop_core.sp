@@ -25,13 +25,31 @@ rt0 0 trim0 1k
 rload vref 0 240k
 cload vref 0 20p
 
-.nodeset v(vo)=1.2 v(vb)=1.0 v(e)=0.4 v(cas)=2.2 v(vref)=1.2 v(hold)={vdd} v(xstart.sn)={vdd}
-+ v(d1)={vdd-0.5} v(d2)={vdd-0.5} v(o1p)={vdd-0.85} v(o1n)={vdd-0.7} v(tail)={vdd-1.5} v(pbias)={vdd-0.9}
+* Guesses that hold at every corner, from settled power-ups at tt, ss_cold and ff_hot.
+* Without those on the start-up nodes and the buffer's zero node, Newton can fail and
+* ngspice falls back to a transient operating point, which leaves the injector on.
+.nodeset v(vo)=1.2 v(vb)=1.0 v(e)=0.4 v(cas)=2.22 v(vref)=1.2 v(hold)={vdd} v(xstart.sn)={vdd}
++ v(d1)={vdd-0.5} v(d2)={vdd-0.5} v(o1p)={vdd-1.13} v(o1n)={vdd-0.67} v(tail)={vdd-1.5} v(pbias)={vdd-0.9}
++ v(xstart.r)={vdd} v(xstart.f)={vdd} v(xstart.y)=0 v(xstart.na)=0 v(xstart.nj)=0 v(xstart.nk)=0
++ v(xstart.pk)=1.2 v(xstart.pb1)={vdd-0.9} v(xbuf.stage1)=0.6 v(xbuf.zero)=0.6 v(c1)=1.3 v(c2)=1.3
++ v(xea.czd)={vdd-0.5} v(xea.cz)=1.2 v(xea.s3)={vdd-0.5} v(xea.s4)={vdd-0.5}
 
 .control
+* If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
+* point. By default that runs 10 us, too short for the start-up's fade; this one runs
+* 200 us. Its supply ramp stays off: with it on, the next analysis of the same run (the
+* ac after op) solved to every node at zero. The check on F below still
+* rejects a run that did not settle.
+optran 1 1 1 0.5u 200u 0
 op
 if v(vo) < 1
   echo "error: VO below 1 V at the operating point"
+  quit 1
+end
+* A failed operating point falls back to a short transient, which leaves the start-up
+* injector half on. In a true one F sits at VDD.
+if v(xstart.f) < v(vdd) - 0.2
+  echo "error: the start-up injector is not off at the operating point"
   quit 1
 end
 set wr_singlescale

@@ -20,10 +20,22 @@ x1 vdd 0 vref trim4 trim3 trim2 trim1 trim0 kakvolt
 rload vref 0 240k
 cload vref 0 20p
 
-.nodeset v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.4 v(x1.cas)=2.2 v(vref)=1.2 v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}
-+ v(x1.d1)={vdd-0.5} v(x1.d2)={vdd-0.5} v(x1.o1p)={vdd-0.85} v(x1.o1n)={vdd-0.7} v(x1.tail)={vdd-1.5} v(x1.pbias)={vdd-0.9}
+* Guesses that hold at every corner, from settled power-ups at tt, ss_cold and ff_hot.
+* Without those on the start-up nodes and the buffer's zero node, Newton can fail and
+* ngspice falls back to a transient operating point, which leaves the injector on.
+.nodeset v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.4 v(x1.cas)=2.22 v(vref)=1.2 v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}
++ v(x1.d1)={vdd-0.5} v(x1.d2)={vdd-0.5} v(x1.o1p)={vdd-1.13} v(x1.o1n)={vdd-0.67} v(x1.tail)={vdd-1.5} v(x1.pbias)={vdd-0.9}
++ v(x1.xstart.r)={vdd} v(x1.xstart.f)={vdd} v(x1.xstart.y)=0 v(x1.xstart.na)=0 v(x1.xstart.nj)=0 v(x1.xstart.nk)=0
++ v(x1.xstart.pk)=1.2 v(x1.xstart.pb1)={vdd-0.9} v(x1.xbuf.stage1)=0.6 v(x1.xbuf.zero)=0.6 v(x1.c1)=1.3 v(x1.c2)=1.3
++ v(x1.xea.czd)={vdd-0.5} v(x1.xea.cz)=1.2 v(x1.xea.s3)={vdd-0.5} v(x1.xea.s4)={vdd-0.5}
 
 .control
+* If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
+* point. By default that runs 10 us, too short for the start-up's fade; this one runs
+* 200 us. Its supply ramp stays off: with it on, the next analysis of the same run (the
+* ac after op) solved to every node at zero. The check on F at every code
+* below still rejects a run that did not settle.
+optran 1 1 1 0.5u 200u 0
 dc vcode 0 31 1
 let vref = v(vref)
 let vo_low = 0
@@ -32,10 +44,14 @@ while k < 32
   if v(x1.vo)[k] < 1
     let vo_low = vo_low + 1
   end
+  * in a true operating point the start-up injector is off and F sits at VDD
+  if v(x1.xstart.f)[k] < v(vdd)[k] - 0.2
+    let vo_low = vo_low + 1
+  end
   let k = k + 1
 end
 if vo_low > 0
-  echo "error: VO below 1 V at $&vo_low codes"
+  echo "error: VO below 1 V or the start-up injector on at $&vo_low codes"
 else
   let vmid = vref[16]
   let span_high = (vecmax(vref) - vmid) * 1000

@@ -7,8 +7,9 @@
 XMC1 D1 CAS C1 VSS sg13_hv_nmos w=4u l=1u ng=1
 * eight times XMC1 for the 8:1 current
 XMC2 D2 CAS C2 VSS sg13_hv_nmos w=32u l=1u ng=4
-* dummy ring collectors, same density as XMC1
-XMCL LK CAS CD VSS sg13_hv_nmos w=4u l=1u ng=1
+* dummy ring collectors: only nanoamperes of leakage flow here, so a long, narrow device
+* raises its VGS and holds CD near C1 (a 4u/1u copy of XMC1 left CD at 1.50 V at 125 C)
+XMCL LK CAS CD VSS sg13_hv_nmos w=0.5u l=10u ng=1
 
 * Input pair, 200 um2 each
 * An 800 um2 pair puts 2.3 pF on D1, a 150 kHz pole behind R_C1 that the loop can't cross.

@@ -59,3 +59,65 @@ Trim sweep took minutes
 Deck temperature overrode the corner
    A deck that set its own .temp ran at 27 C at every corner, and signoff
    refused the result. The decks leave the temperature to the corner.
+
+Start-up transients took tens of minutes
+   The first start-up released HOLD in one step and switched its injector
+   (a PMOS and 160 kohm into VO) with HOLD. On the 1 ms ramp each run took
+   over 12 minutes of simulation, and the sense node sat near its threshold
+   for long stretches. kv_start now waits about 2.5 us after the bias is up
+   before it releases HOLD, and fades a source-follower injector out over
+   some tens of microseconds. Each power-up takes about 30 s.
+
+Dummy ring collector at 1.50 V
+   XMCL, which holds the dummy ring's collectors below CAS, was a copy of
+   XMC1 but carries only the ring's leakage, nanoamperes. Its VGS was 0.2 V
+   lower than XMC1's, and CD reached 1.50 V at 125 C, at the limit of
+   collector_max. XMCL is now 0.5/10 um, which holds CD at 1.36 V at tt
+   and 125 C. The replica still returns Q1's leakage to within 0.03%.
+
+Operating points fell back to a transient
+   The new start-up left nodes that only leakage sets in regulation (the
+   injector's NJ and NK, the sink's PK, and R and F behind PMOS sources near
+   their threshold). Newton failed from the nodesets, ngspice fell back to its
+   10 us transient operating point, and that left F low and the injector on:
+   loop_core read a loop gain of 0.014 at 10 Hz at tt, and loop_core failed at
+   ss_cold. R got a keeper, NJ and NK pull-downs from NREF, and the sink a
+   PMOS that ties PK to VO in regulation. The nodesets now come from
+   settled power-ups at the three corners, every DC bench checks that F sits at
+   VDD, and the fallback, where Newton still fails, is a 200 us transient.
+
+Keeper on F cut the injector off in a step
+   A keeper on F, switched by an inverter near VDD - |VT|, snapped F to VDD
+   while the follower still carried current at ss_cold. VREF stepped out of
+   its 1% band at 48 us and the settling time grew from 28 to 50 us. F has no
+   keeper.
+
+VO at 2.2 V without the sink
+   With the sink left out, coupling from the 1 us supply ramp lifted VO to
+   2.2 V and the collectors to 2.0 V before the loop ran. The sink is back,
+   with a PMOS that ties its middle node to VO in regulation. A version with
+   the switch above the diode and the middle node pulled to VSS made the
+   ff_hot power-ups at -40 C run for minutes, and was dropped.
+
+Power-ups stopped on 'timestep too small'
+   The npn13G2 arrays stopped single power-ups (ss_cold at 125 C on the 1 us
+   ramp, tt at -40 C on the 1 ms ramp). chgtol=1e-16 and abstol=1e-13 get
+   every run through without changing the circuit.
+
+The fallback's supply ramp zeroed the next analysis
+   With the supply ramp of ngspice's transient operating point switched on,
+   the ac analysis that followed the op in the same run solved to every node
+   at zero, and loop_core read no loop gain at ss_cold. The fallback runs with
+   its ramp off.
+
+Trim sweeps from code 0 did not converge
+   A code sweep that started cold at code 0 failed on some mismatch samples,
+   and with reltol=1e-4 VREF settled up to 0.8 mV away from the solution
+   depending on the starting guess, more than the TC budget. trim_tc sweeps
+   in two halves from mid code (and from 25 C) with reltol=1e-6, and checks
+   that both halves start from the same solution.
+
+Buffer overshoot at power-up
+   With a Miller capacitor of 2.2 pF the buffer's input stage slewed faster
+   than the pull-up could charge 20 pF, stage1 wound down, and VREF overshot
+   by 5% at power-up. XC1 is 3.5 pF.

@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+"""trim_tc: temperature coefficient of V_REF after one trim at 27 C (box method, -40 to 125 C)."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from kakvolt.measure import box_tc_ppm, nearest_code  # noqa: E402
+from kakvolt.spice import read_wrdata, run_ngspice  # noqa: E402
+
+BITS = 5
+CODES = np.arange(2**BITS)
+MID_CODE = 2 ** (BITS - 1)
+TARGET_V = 1.2
+TRIM_TEMP = 27.0
+TEMPS = np.arange(-40.0, 125.0 + 1.0, 5.0)
+START_TEMP = 25.0
+RECORD_TEMPS = {"m40": -40.0, "85": 85.0, "105": 105.0, "125": 125.0}
+VO_FLOOR_V = 1.0
+# A point that two sweeps solve from different starting guesses may differ by the
+# Newton tolerance, but never by a different mismatch draw or a different solution.
+REPEAT_TOLERANCE_V = 20e-6
+
+# The header's reltol=1e-4 lets V_REF settle up to 0.8 mV away from the solution,
+# depending on the starting guess (tt, code 18, 27 and 125 C), which is more than the
+# whole TC budget. These tolerances give the same V_REF to 1 uV from any start.
+TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
+
+NODESETS = (
+    "v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.4 v(x1.cas)=2.22 v(vref)=1.2 "
+    "v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}"
+)
+# Without these the first Newton pass meets a singular matrix at the nodes that only
+# a resistor ties to the rest (czd, cz, zero), and gmin stepping fails at some codes
+# and temperatures. Values hold at every corner, from settled power-ups.
+INNER_NODESETS = (
+    "v(x1.d1)={vdd-0.5} v(x1.d2)={vdd-0.5} v(x1.c1)=1.3 v(x1.c2)=1.3 v(x1.tail)={vdd-1.5} "
+    "v(x1.o1n)={vdd-0.67} v(x1.o1p)={vdd-1.13} v(x1.pbias)={vdd-0.9} v(x1.xea.s3)={vdd-0.5} "
+    "v(x1.xea.s4)={vdd-0.5} v(x1.xea.czd)={vdd-0.5} v(x1.xea.cz)=1.2 v(x1.xbuf.stage1)=0.6 v(x1.xbuf.zero)=0.6"
+)
+# The start-up nodes, which only the keepers and pull-downs hold in regulation
+STARTUP_NODESETS = (
+    "v(x1.xstart.r)={vdd} v(x1.xstart.f)={vdd} v(x1.xstart.y)=0 v(x1.xstart.na)=0 "
+    "v(x1.xstart.nj)=0 v(x1.xstart.nk)=0 v(x1.xstart.pk)=1.2 v(x1.xstart.pb1)={vdd-0.9}"
+)
+# In a true operating point F sits at VDD and the injector is off. A failed one falls back
+# to a short transient that leaves F low, so the gap from VDD to F is checked at every point.
+STARTUP_GAP_V = 0.2
+# Where Newton fails from the nodesets, ngspice 45 falls back to a transient operating
+# point, 10 us long by default, too short for the start-up's fade. This one runs 200 us,
+# with its supply ramp off: with it on, the next analysis of the same run solved to every
+# node at zero. The gap check above rejects a run that did not settle.
+OPTRAN = "optran 1 1 1 0.5u 200u 0"
+
+
+class BenchError(Exception):
+    pass
+
+
+# Trim code to pin levels
+
+def code_bits(code, bits=BITS):
+    """Bits of a trim code, most significant first (TRIM4 down to TRIM0)."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise ValueError(f"trim code {code!r} is not a whole number")
+    if not 0 <= code < 2**bits:
+        raise ValueError(f"trim code {code} lies outside 0 to {2**bits - 1}")
+    return tuple((int(code) >> bit) & 1 for bit in reversed(range(bits)))
+
+
+def pin_levels(code, vdd, bits=BITS):
+    return [vdd * bit for bit in code_bits(code, bits)]
+
+
+def split_expressions(bits=BITS):
+    """B-source expressions that split v(code) into pin levels, as in the trim_span bench."""
+    expressions = []
+    for bit in reversed(range(bits)):
+        high = f"floor(v(code) / {2**bit} + 0.01)"
+        if bit == bits - 1:
+            expressions.append(f"{{vdd}} * {high}")
+        else:
+            expressions.append(f"{{vdd}} * ({high} - 2 * floor(v(code) / {2 ** (bit + 1)} + 0.01))")
+    return expressions
+
+
+# Deck text
+
+def netlist(header, cells, top):
+    lines = [
+        f'.include "{header}"',
+        f'.include "{cells}"',
+        f'.include "{top}"',
+        f".temp {TRIM_TEMP:g}",
+        f".option {TOLERANCES}",
+        "",
+        "* supply and trim pins through source impedances",
+        "vsup sup 0 {vdd}",
+        "rsup sup vdd 10",
+        f"vcode code 0 {MID_CODE}",
+    ]
+    for pin, expression in zip(range(BITS - 1, -1, -1), split_expressions()):
+        lines.append(f"bt{pin} p{pin} 0 v = {expression}")
+    for pin in range(BITS - 1, -1, -1):
+        lines.append(f"rt{pin} p{pin} trim{pin} 1k")
+    pins = " ".join(f"trim{pin}" for pin in range(BITS - 1, -1, -1))
+    lines += [
+        f"x1 vdd 0 vref {pins} kakvolt",
+        "rload vref 0 240k",
+        "cload vref 0 20p",
+        "",
+        f".nodeset {NODESETS}",
+        f".nodeset {INNER_NODESETS}",
+        f".nodeset {STARTUP_NODESETS}",
+    ]
+    return "\n".join(lines)
+
+
+def _save(file_name):
+    pins = " ".join(f"p{pin}" for pin in range(BITS - 1, -1, -1))
+    return [
+        "let vref = v(vref)",
+        "let vo = v(x1.vo)",
+        "let fgap = v(vdd) - v(x1.xstart.f)",
+        *(f"let p{pin} = v(p{pin})" for pin in range(BITS - 1, -1, -1)),
+        f"wrdata {file_name} vref vo fgap {pins}",
+    ]
+
+
+# Every sweep runs in two halves that start from the nodesets at mid code or at 25 C.
+# A sweep that starts cold at code 0 fails to converge on some mismatch samples
+# (tt, seed 3), while the same sample converges from mid code down to code 0.
+def code_deck(title, body):
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        OPTRAN,
+        f"dc vcode {MID_CODE} {CODES[-1]} 1",
+        *_save("code_up.txt"),
+        f"dc vcode {MID_CODE} {CODES[0]} -1",
+        *_save("code_down.txt"),
+        ".endc",
+    ]
+    return "\n".join([f"* {title}", body, "", *control, ".end", ""])
+
+
+def temp_deck(title, body, code):
+    # ngspice puts a swept source back to its netlist value after the sweep, so the
+    # code is set with alter before the temperature sweeps and not by the repeat sweep.
+    step = TEMPS[1] - TEMPS[0]
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        OPTRAN,
+        f"dc vcode {code} {code} 1",
+        *_save("trim_point.txt"),
+        f"alter vcode dc = {code}",
+        f"dc temp {START_TEMP:g} {TEMPS[-1]:g} {step:g}",
+        *_save("temp_up.txt"),
+        f"dc temp {START_TEMP:g} {TEMPS[0]:g} {-step:g}",
+        *_save("temp_down.txt"),
+        ".endc",
+    ]
+    return "\n".join([f"* {title}", body, "", *control, ".end", ""])
+
+
+# Checks on sweep output
+
+def check_scale(found, expected, what):
+    found = np.asarray(found, dtype=float)
+    if found.shape != expected.shape or not np.allclose(found, expected, rtol=0, atol=1e-9):
+        raise BenchError(f"{what}: the sweep ran {found.size} points, not {expected[0]:g} to {expected[-1]:g} ({expected.size})")
+
+
+def check_vo(scale, vo, what, floor=VO_FLOOR_V):
+    scale = np.asarray(scale, dtype=float)
+    vo = np.asarray(vo, dtype=float)
+    if scale.shape != vo.shape:
+        raise BenchError(f"{what}: {scale.size} sweep points but {vo.size} values of VO")
+    low = np.flatnonzero(~(vo > floor))
+    if low.size:
+        points = ", ".join(f"{scale[k]:g} ({vo[k]:.4g} V)" for k in low[:8])
+        raise BenchError(f"{what}: VO is not above {floor:g} V at {low.size} points: {points}")
+
+
+def check_startup_off(scale, fgap, what, limit=STARTUP_GAP_V):
+    scale = np.asarray(scale, dtype=float)
+    fgap = np.asarray(fgap, dtype=float)
+    if scale.shape != fgap.shape:
+        raise BenchError(f"{what}: {scale.size} sweep points but {fgap.size} values of VDD - F")
+    on = np.flatnonzero(~(fgap < limit))
+    if on.size:
+        points = ", ".join(f"{scale[k]:g} ({fgap[k]:.3g} V)" for k in on[:8])
+        raise BenchError(f"{what}: the start-up injector is not off (VDD - F not below {limit:g} V) at {on.size} points: {points}")
+
+
+def check_pins(codes, data, vdd, what):
+    codes = np.asarray(codes, dtype=float)
+    for index, pin in enumerate(range(BITS - 1, -1, -1)):
+        expected = np.array([pin_levels(int(round(code)), vdd)[index] for code in codes])
+        if not np.allclose(data[f"p{pin}"], expected, rtol=0, atol=1e-6 * max(vdd, 1.0)):
+            raise BenchError(f"{what}: the level of TRIM{pin} does not follow the code")
+
+
+def join_halves(up_path, down_path, scale):
+    """One sweep from its two halves, in rising order of the scale."""
+    up = _read(up_path, scale)
+    down = _read(down_path, scale)
+    if up[scale][0] != down[scale][0]:
+        raise BenchError(f"the halves of the {scale} start at {down[scale][0]:g} and {up[scale][0]:g}, not at one point")
+    for name in ("vref", "vo"):
+        if abs(up[name][0] - down[name][0]) > REPEAT_TOLERANCE_V:
+            raise BenchError(f"the halves of the {scale} start from different solutions ({name})")
+    return {name: np.concatenate([down[name][::-1], up[name][1:]]) for name in up}
+
+
+def read_code_sweep(up_path, down_path, vdd):
+    data = join_halves(up_path, down_path, "v-sweep")
+    check_scale(data["v-sweep"], CODES.astype(float), "code sweep")
+    check_vo(data["v-sweep"], data["vo"], "code sweep")
+    check_startup_off(data["v-sweep"], data["fgap"], "code sweep")
+    check_pins(data["v-sweep"], data, vdd, "code sweep")
+    return data["v-sweep"], data["vref"]
+
+
+def read_trim_point(path, code, vdd):
+    data = _read(path, "v-sweep")
+    check_scale(data["v-sweep"], np.array([float(code)]), "trim point")
+    check_vo(data["v-sweep"], data["vo"], "trim point")
+    check_startup_off(data["v-sweep"], data["fgap"], "trim point")
+    check_pins(data["v-sweep"], data, vdd, "trim point")
+    return float(data["vref"][0])
+
+
+def read_temp_sweep(up_path, down_path, code, vdd):
+    data = join_halves(up_path, down_path, "temp-sweep")
+    check_scale(data["temp-sweep"], TEMPS, "temperature sweep")
+    check_vo(data["temp-sweep"], data["vo"], "temperature sweep")
+    check_startup_off(data["temp-sweep"], data["fgap"], "temperature sweep")
+    check_pins(np.full(TEMPS.size, float(code)), data, vdd, "temperature sweep")
+    return data["temp-sweep"], data["vref"], data["vo"]
+
+
+def _read(path, scale):
+    names = [scale, "vref", "vo", "fgap", *(f"p{pin}" for pin in range(BITS))]
+    try:
+        return read_wrdata(path, ncols=len(names), vectors=names)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {Path(path).name}: {error}") from None
+
+
+def check_temperature(log, what, temp=TRIM_TEMP):
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if not found:
+        raise BenchError(f"{what}: ngspice reported no analysis temperature")
+    if any(abs(value - temp) > 1e-6 for value in found):
+        raise BenchError(f"{what}: ran at {sorted(found)} C, not {temp:g} C")
+
+
+def value_at(temps, vref, temp):
+    hits = np.flatnonzero(np.abs(np.asarray(temps) - temp) < 1e-9)
+    if hits.size != 1:
+        raise BenchError(f"the temperature sweep has no single point at {temp:g} C")
+    return float(vref[hits[0]])
+
+
+# Run folder
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set, so run this bench through signoff")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    cells = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    top = Path.cwd() / "cells" / "kakvolt.spice"
+    for path in (header, cells, top):
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    if not folder.is_dir():
+        raise BenchError(f"run folder {folder} is missing")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
+    return header, cells, top, folder, vdd
+
+
+def spice_init(folder):
+    """Make sure ngspice runs one thread in this folder, with the kit's device models.
+
+    A .spiceinit in the run folder hides the one in SPICE_USERINIT_DIR, which loads the
+    compiled models, so we start from that file's lines instead of writing a bare one.
+    """
+    local = folder / ".spiceinit"
+    shared = Path(os.environ.get("SPICE_USERINIT_DIR") or folder) / ".spiceinit"
+    source = local if local.is_file() else shared
+    lines = source.read_text().splitlines() if source.is_file() else []
+    lines = [line for line in lines if not re.match(r"\s*set\s+num_threads\b", line)]
+    local.write_text("\n".join(lines + ["set num_threads=1"]) + "\n")
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        log = run_ngspice(deck.name, folder)
+    except RuntimeError as error:
+        (folder / f"{name}.log").write_text(str(error) + "\n")
+        raise BenchError(str(error)) from None
+    (folder / f"{name}.log").write_text(log)
+    return log
+
+
+def write_table(path, temps, vref, vo):
+    rows = ["temp_c,vref_v,vo_v"] + [f"{t:g},{v:.9f},{o:.9f}" for t, v, o in zip(temps, vref, vo)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+# Bench
+
+def run():
+    header, cells, top, folder, vdd = environment()
+    spice_init(folder)
+    corner = os.environ["SIGNOFF_CORNER"]
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    where = corner + (f" sample {seed}" if seed else "")
+    body = netlist(header, cells, top)
+
+    # Trim at 27 C
+    log = simulate(folder, "code_sweep", code_deck(f"trim_tc code sweep at 27 C, {where}", body))
+    check_temperature(log, "code sweep")
+    codes, vref_codes = read_code_sweep(folder / "code_up.txt", folder / "code_down.txt", vdd)
+    code, vref_trim = nearest_code(codes, vref_codes, TARGET_V)
+
+    # Temperature sweep at the picked code
+    simulate(folder, "temp_sweep", temp_deck(f"trim_tc temperature sweep at code {code}, {where}", body, code))
+    repeat = read_trim_point(folder / "trim_point.txt", code, vdd)
+    if abs(repeat - vref_trim) > REPEAT_TOLERANCE_V:
+        raise BenchError(
+            f"code {code} gives {vref_trim:.6f} V in the code sweep but {repeat:.6f} V in the "
+            "temperature deck, so the two decks did not simulate the same circuit"
+        )
+    temps, vref_temps, vo_temps = read_temp_sweep(folder / "temp_up.txt", folder / "temp_down.txt", code, vdd)
+    write_table(folder / "vref_temp.csv", temps, vref_temps, vo_temps)
+    tc = box_tc_ppm(temps, vref_temps, vref_trim)
+
+    print(f"trim_code = {code}")
+    print(f"vref_trim_v = {vref_trim:.7f}")
+    print(f"tc_ppm = {tc:.4f}")
+    for label, temp in RECORD_TEMPS.items():
+        print(f"vref_{label}_v = {value_at(temps, vref_temps, temp):.7f}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, ValueError) as error:
+        sys.exit(f"error: trim_tc: {error}")
+
+
+if __name__ == "__main__":
+    main()

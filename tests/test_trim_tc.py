@@ -1,0 +1,315 @@
+import importlib.util
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kakvolt.measure import box_tc_ppm, nearest_code
+from kakvolt.spice import run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+SCRIPT = ROOT / "benches" / "trim_tc.py"
+
+_spec = importlib.util.spec_from_file_location("trim_tc", SCRIPT)
+trim_tc = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trim_tc)
+
+# The trim_tc_*.txt cases are the five wrdata files of one trim_tc run on the
+# schematic at tt (3.3 V), where code 18 came out nearest 1.2 V. Each sweep comes in
+# two halves from its starting point: codes from 16 up and down, temperatures from 25 C.
+VDD = 3.3
+CODE = 18
+
+
+def _garble(tmp_path, case, edit):
+    text = (CASES / case).read_text()
+    path = tmp_path / case
+    path.write_text(edit(text))
+    return path
+
+
+def _drop_row(text, first_field):
+    lines = text.splitlines(keepends=True)
+    return "".join(line for line in lines if not re.match(rf"\s*{re.escape(first_field)}\s", line))
+
+
+def _set_field(text, first_field, column, value):
+    lines = text.splitlines(keepends=True)
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0] == first_field:
+            fields[column] = value
+            lines[number] = "  ".join(fields) + "\n"
+    return "".join(lines)
+
+
+# Code bits and pin levels
+
+@pytest.mark.parametrize(
+    "code, bits",
+    [(0, (0, 0, 0, 0, 0)), (1, (0, 0, 0, 0, 1)), (16, (1, 0, 0, 0, 0)), (21, (1, 0, 1, 0, 1)), (31, (1, 1, 1, 1, 1))],
+)
+def test_code_bits(code, bits):
+    assert trim_tc.code_bits(code) == bits
+    assert trim_tc.code_bits(np.int64(code)) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 32, 1.0, 17.5, True, "3", None])
+def test_code_bits_rejects(code):
+    with pytest.raises(ValueError):
+        trim_tc.code_bits(code)
+
+
+def test_pin_levels():
+    assert trim_tc.pin_levels(21, 3.3) == [3.3, 0.0, 3.3, 0.0, 3.3]
+    assert trim_tc.pin_levels(0, 2.7) == [0.0] * 5
+
+
+def test_split_expressions_follow_code_bits():
+    # The B sources see v(code) a little off the whole number when the sweep rounds,
+    # so each code is tried on both sides
+    def evaluate(expression, code):
+        text = expression.replace("{vdd}", "1").replace("v(code)", repr(code)).replace("floor", "math.floor")
+        return eval(text, {"math": math})
+
+    expressions = trim_tc.split_expressions()
+    assert len(expressions) == 5
+    for code in range(32):
+        for offset in (-1e-3, 0.0, 1e-3):
+            levels = tuple(evaluate(expression, code + offset) for expression in expressions)
+            assert levels == trim_tc.code_bits(code)
+
+
+# Sweep scales and the VO check
+
+def test_check_scale_accepts_both_ends():
+    trim_tc.check_scale(np.arange(-40.0, 126.0, 5.0), trim_tc.TEMPS, "temps")
+    assert trim_tc.TEMPS[0] == -40 and trim_tc.TEMPS[-1] == 125 and trim_tc.TEMPS.size == 34
+
+
+@pytest.mark.parametrize(
+    "found",
+    [np.arange(-40.0, 121.0, 5.0), np.arange(-35.0, 126.0, 5.0), np.arange(-40.0, 126.0, 2.5), np.arange(-40.0, 131.0, 5.0), []],
+)
+def test_check_scale_rejects(found):
+    with pytest.raises(trim_tc.BenchError):
+        trim_tc.check_scale(found, trim_tc.TEMPS, "temps")
+
+
+def test_check_vo_passes_above_floor():
+    trim_tc.check_vo([0, 1, 2], [1.2, 1.01, 1.0001], "codes")
+
+
+@pytest.mark.parametrize("vo", [[1.2, 0.99, 1.2], [1.2, 1.0, 1.2], [1.2, np.nan, 1.2], [0.3, 0.3, 0.3]])
+def test_check_vo_rejects(vo):
+    with pytest.raises(trim_tc.BenchError, match="VO is not above 1 V"):
+        trim_tc.check_vo([0, 1, 2], vo, "codes")
+
+
+def test_check_vo_rejects_length_mismatch():
+    with pytest.raises(trim_tc.BenchError):
+        trim_tc.check_vo([0, 1, 2], [1.2, 1.2], "codes")
+
+
+# Reading the sweeps
+
+CODE_UP = CASES / "trim_tc_code_up.txt"
+CODE_DOWN = CASES / "trim_tc_code_down.txt"
+TEMP_UP = CASES / "trim_tc_temp_up.txt"
+TEMP_DOWN = CASES / "trim_tc_temp_down.txt"
+VREF_TRIM = 1.1995940111
+
+
+def test_code_sweep_case():
+    codes, vref = trim_tc.read_code_sweep(CODE_UP, CODE_DOWN, VDD)
+    assert np.array_equal(codes, np.arange(32))
+    assert np.all(np.diff(vref) < 0)
+    assert nearest_code(codes, vref) == (CODE, pytest.approx(VREF_TRIM, abs=1e-10))
+
+
+def test_code_sweep_halves_swapped_fail():
+    # the halves go in a fixed order; swapped, the codes no longer run 0 to 31
+    with pytest.raises(trim_tc.BenchError, match="code sweep"):
+        trim_tc.read_code_sweep(CODE_DOWN, CODE_UP, VDD)
+
+
+def test_trim_point_case():
+    vref = trim_tc.read_trim_point(CASES / "trim_tc_trim_point.txt", CODE, VDD)
+    assert vref == pytest.approx(1.199594024, abs=1e-10)
+    with pytest.raises(trim_tc.BenchError):
+        trim_tc.read_trim_point(CASES / "trim_tc_trim_point.txt", CODE + 1, VDD)
+
+
+def test_temp_sweep_case():
+    temps, vref, vo = trim_tc.read_temp_sweep(TEMP_UP, TEMP_DOWN, CODE, VDD)
+    assert np.array_equal(temps, trim_tc.TEMPS)
+    assert box_tc_ppm(temps, vref, VREF_TRIM) == pytest.approx(6.68855, abs=1e-4)
+    assert trim_tc.value_at(temps, vref, -40) == pytest.approx(1.1994816327, abs=1e-10)
+    assert trim_tc.value_at(temps, vref, 125) == pytest.approx(1.198872042, abs=1e-10)
+    assert np.all(vo > 1.19)
+    with pytest.raises(trim_tc.BenchError):
+        trim_tc.value_at(temps, vref, 27)
+
+
+def test_temp_sweep_at_other_vdd_fails():
+    with pytest.raises(trim_tc.BenchError, match="TRIM"):
+        trim_tc.read_temp_sweep(TEMP_UP, TEMP_DOWN, CODE, 2.7)
+
+
+# Field numbers: 0 scale, 1 vref, 2 vo, 3 VDD - F, 4 to 8 TRIM4 to TRIM0
+@pytest.mark.parametrize(
+    "half, edit, message",
+    [
+        ("up", lambda text: _drop_row(text, "1.2500000000e+02"), "temperature sweep"),
+        ("down", lambda text: _drop_row(text, "-4.0000000000e+01"), "temperature sweep"),
+        ("up", lambda text: _set_field(text, "8.5000000000e+01", 2, "9.9000000000e-01"), "VO is not above"),
+        ("down", lambda text: _set_field(text, "-1.0000000000e+01", 3, "1.5000000000e+00"), "injector is not off"),
+        ("up", lambda text: _set_field(text, "8.5000000000e+01", 1, "1.19x"), "cannot read"),
+        ("up", lambda text: _set_field(text, "8.5000000000e+01", 1, "nan"), "cannot read"),
+        ("up", lambda text: _set_field(text, "8.5000000000e+01", 7, "0.0000000000e+00"), "TRIM1"),
+        ("down", lambda text: _set_field(text, "2.5000000000e+01", 1, "1.2100000000e+00"), "different solutions"),
+        ("up", lambda text: text.replace(" vo ", " vx "), "cannot read"),
+        ("up", lambda text: "\n".join(text.splitlines()[1:]), "cannot read"),
+        ("down", lambda text: text[: len(text) // 2], "cannot read"),
+        ("down", lambda text: "", "cannot read"),
+    ],
+)
+def test_temp_sweep_garbled(tmp_path, half, edit, message):
+    up, down = TEMP_UP, TEMP_DOWN
+    if half == "up":
+        up = _garble(tmp_path, "trim_tc_temp_up.txt", edit)
+    else:
+        down = _garble(tmp_path, "trim_tc_temp_down.txt", edit)
+    with pytest.raises(trim_tc.BenchError, match=message):
+        trim_tc.read_temp_sweep(up, down, CODE, VDD)
+
+
+@pytest.mark.parametrize(
+    "half, edit, message",
+    [
+        ("up", lambda text: _drop_row(text, "3.1000000000e+01"), "code sweep"),
+        ("down", lambda text: _set_field(text, "5.0000000000e+00", 2, "4.0000000000e-01"), "VO is not above"),
+        ("down", lambda text: _set_field(text, "5.0000000000e+00", 3, "2.0000000000e+00"), "injector is not off"),
+        ("down", lambda text: _set_field(text, "5.0000000000e+00", 8, "0.0000000000e+00"), "TRIM0"),
+        ("up", lambda text: text.replace("v-sweep", "temp-sweep"), "cannot read"),
+    ],
+)
+def test_code_sweep_garbled(tmp_path, half, edit, message):
+    up, down = CODE_UP, CODE_DOWN
+    if half == "up":
+        up = _garble(tmp_path, "trim_tc_code_up.txt", edit)
+    else:
+        down = _garble(tmp_path, "trim_tc_code_down.txt", edit)
+    with pytest.raises(trim_tc.BenchError, match=message):
+        trim_tc.read_code_sweep(up, down, VDD)
+
+
+@pytest.mark.parametrize("gap, passes", [([0.0, 0.19, 1e-6], True), ([0.0, 0.2, 0.0], False), ([np.nan, 0, 0], False)])
+def test_check_startup_off(gap, passes):
+    if passes:
+        trim_tc.check_startup_off([0, 1, 2], gap, "codes")
+    else:
+        with pytest.raises(trim_tc.BenchError, match="injector"):
+            trim_tc.check_startup_off([0, 1, 2], gap, "codes")
+
+
+def test_missing_sweep_file(tmp_path):
+    with pytest.raises(trim_tc.BenchError, match="cannot read"):
+        trim_tc.read_code_sweep(tmp_path / "code_up.txt", CODE_DOWN, VDD)
+
+
+# Analysis temperature from the log
+
+def test_check_temperature():
+    trim_tc.check_temperature("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", "code sweep")
+    with pytest.raises(trim_tc.BenchError, match="not 27 C"):
+        trim_tc.check_temperature("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n", "code sweep")
+    with pytest.raises(trim_tc.BenchError, match="no analysis"):
+        trim_tc.check_temperature("No. of Data Rows : 32\n", "code sweep")
+
+
+# Decks and the run folder
+
+def test_decks_hold_both_sweeps(tmp_path):
+    body = trim_tc.netlist(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kakvolt.spice")
+    code = trim_tc.code_deck("trim_tc code sweep", body)
+    temp = trim_tc.temp_deck("trim_tc temperature sweep", body, CODE)
+    assert code.startswith("* trim_tc code sweep\n") and code.rstrip().endswith(".end")
+    assert "\ndc vcode 16 31 1\n" in code and "\ndc vcode 16 0 -1\n" in code
+    assert "\nalter vcode dc = 18\ndc temp 25 125 5\n" in temp and "\ndc temp 25 -40 -5\n" in temp
+    # Both decks share the netlist text, so a mismatch sample draws the same devices in both
+    assert code.split(".control")[0].split("\n", 1)[1] == temp.split(".control")[0].split("\n", 1)[1]
+    for line in ("vsup sup 0 {vdd}", "rsup sup vdd 10", "rt0 p0 trim0 1k", "rload vref 0 240k", "cload vref 0 20p"):
+        assert line in body.splitlines()
+    header_at = body.index("header.spice")
+    assert header_at < body.index("cells.spice") < body.index("kakvolt.spice") < body.index(".temp 27")
+
+
+def test_temp_sweep_names_and_ends(tmp_path):
+    # ngspice must name the scale temp-sweep and land on both ends of the bench's own dc lines
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    sweeps = [line for line in trim_tc.temp_deck("t", "", CODE).splitlines() if line.startswith("dc temp")]
+    assert len(sweeps) == 2
+    control = "".join(f"{sweep}\nlet vb = v(b)\nwrdata half{k}.txt vb\n" for k, sweep in enumerate(sweeps))
+    deck = tmp_path / "rc.sp"
+    deck.write_text(
+        "* temperature sweep names\nv1 a 0 1\nr1 a b 1k tc1=1e-3\nr2 b 0 1k\n.control\nset wr_singlescale\n"
+        f"set wr_vecnames\n{control}.endc\n.end\n"
+    )
+    run_ngspice(deck.name, tmp_path, timeout=60)
+    up = trim_tc.read_wrdata(tmp_path / "half0.txt", vectors=["temp-sweep", "vb"])["temp-sweep"]
+    down = trim_tc.read_wrdata(tmp_path / "half1.txt", vectors=["temp-sweep", "vb"])["temp-sweep"]
+    trim_tc.check_scale(np.concatenate([down[::-1], up[1:]]), trim_tc.TEMPS, "temps")
+
+
+def test_spice_init_keeps_models_and_one_thread(tmp_path, monkeypatch):
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    (shared / ".spiceinit").write_text("set num_threads=8\nosdi /kit/psp103.osdi\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(shared))
+    trim_tc.spice_init(folder)
+    lines = (folder / ".spiceinit").read_text().splitlines()
+    assert "osdi /kit/psp103.osdi" in lines
+    assert [line for line in lines if "num_threads" in line] == ["set num_threads=1"]
+
+    # A file already in the folder is kept and only its thread count is set
+    (folder / ".spiceinit").write_text("osdi /other.osdi\nset num_threads = 4\n")
+    trim_tc.spice_init(folder)
+    assert (folder / ".spiceinit").read_text().splitlines() == ["osdi /other.osdi", "set num_threads=1"]
+
+
+def test_environment_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(trim_tc.BenchError, match="SIGNOFF_HEADER"):
+        trim_tc.environment()
+
+
+def test_environment_missing_netlist(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    with pytest.raises(trim_tc.BenchError, match="cells.spice is missing"):
+        trim_tc.environment()
+
+
+def test_script_fails_outside_signoff(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stderr.startswith("error: trim_tc:")
+    assert "=" not in done.stdout
