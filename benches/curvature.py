@@ -21,9 +21,17 @@ def trim_tc(project):
         cwd=project, capture_output=True, text=True,
     )
     print(result.stdout.strip())
-    if result.returncode != 0 or "trim_tc tt:" not in result.stdout:
+    # signoff sim exits 1 when a row is missed, which the copy with R3 open is expected to
+    # do; the run itself must still have printed every figure as a number
+    if result.returncode not in (0, 1) or "trim_tc tt:" not in result.stdout:
         sys.exit(f"trim_tc failed in {project}:\n{result.stdout}\n{result.stderr}")
-    figures = dict(item.split("=") for item in result.stdout.split("trim_tc tt:")[1].split("\n")[0].replace(" ", "").split(","))
+    line = result.stdout.split("trim_tc tt:")[1].split("\n")[0]
+    try:
+        figures = {name: float(value) for name, value in (item.split("=") for item in line.replace(" ", "").split(","))}
+    except ValueError:
+        sys.exit(f"trim_tc in {project} printed no figures: {line.strip()}")
+    if "tc_ppm" not in figures:
+        sys.exit(f"trim_tc in {project} printed no tc_ppm: {line.strip()}")
     with open(project / RUN / "vref_temp.csv") as table:
         rows = list(csv.DictReader(table))
     temps = np.array([float(row["temp_c"]) for row in rows])
@@ -57,8 +65,8 @@ def main():
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.plot(temps, vref_with * 1e3, label=f"with curvature branch, {with_r3['tc_ppm']} ppm/C")
-    axes.plot(temps, vref_without * 1e3, label=f"R3 open, {without_r3['tc_ppm']} ppm/C")
+    axes.plot(temps, vref_with * 1e3, label=f"with curvature branch, {with_r3['tc_ppm']:.1f} ppm/C")
+    axes.plot(temps, vref_without * 1e3, label=f"R3 open, {without_r3['tc_ppm']:.1f} ppm/C")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
     axes.set_title("VREF after trim at 27 C, schematic, tt")

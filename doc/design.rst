@@ -56,7 +56,8 @@ Cells and ports
      - Q3 with its cascode, R3 and the constant-current sink
    * - kv_start
      - VDD VSS VO PBIAS NREF HOLD
-     - bias sense, HOLD driver and injector
+     - bias sense, HOLD with a release delay, a fading source-follower
+       injector into VO and a sink that holds VO down while HOLD is low
    * - kv_buf
      - VDD VSS VO VREF FB IBUF
      - two-stage Miller follower
@@ -99,6 +100,39 @@ Where the core loop is broken
    at VB sees only the ratio of the two paths (28 dB), so loop_core breaks the
    loop between O1P and G6, where the main loop, the curvature path and the
    compensation all pass.
+
+Start-up
+   The plan's start-up switched an injector into VO with HOLD and released
+   HOLD in one step. Power-ups with it took over 12 minutes of simulation each
+   on the 1 ms ramp. kv_start now works in three steps. While the PTAT bias is
+   below a quarter of the CAS follower's current, HOLD is low, a source
+   follower lifts VO toward 1.1 V and a sink keeps it there against the
+   coupling of a fast supply ramp. Once the bias is up, a ramp on R (a tenth
+   of a bias unit into 0.12 pF) releases HOLD about 2.5 us later. A slower
+   ramp on F (a twentieth of a unit into 1.8 pF) then turns the injector off
+   over some tens of microseconds, so the loop takes VO over without a step.
+   After release the gate of M6 slews down from VDD through the 5.4 pF damping
+   capacitor, which sets most of the start-up time: 18 us at tt and 28 us at
+   ss_cold and -40 C on the 1 us ramp (``signoff sim signoff/kakvolt.toml
+   startup``, schematic). Every node of kv_start is held by a device that is
+   on in regulation (R by a keeper, NJ and NK by pull-downs from NREF, PK by a
+   PMOS to VO), because nodes left to leakage made the operating point
+   unsolvable at ss_cold.
+
+Dummy ring cascode
+   XMCL carries only the leakage of the 100 dummy units, so a copy of XMC1
+   ran at a far lower VGS and left the ring's collectors at 1.50 V at 125 C.
+   A 0.5/10 um device raises its VGS and holds them near the collectors of Q1.
+
+Curvature run
+   ``make curvature`` runs trim_tc at tt on the schematic and again on a copy
+   with R3 left open (``benches/r3_open.patch``). With the branch the trimmed
+   box TC is 6.7 ppm/C; with R3 open it is 134.3 ppm/C (``doc/curvature.csv``
+   and ``doc/curvature.png``, both written by that run). Opening R3 removes
+   both the curvature term and the share of PTAT current that the branch
+   feeds into E, so the open case also loses its first-order balance; the
+   figure shows the whole contribution of the branch, not its curvature term
+   alone.
 
 Measured results
 ----------------

@@ -26,8 +26,8 @@ runs given in the last column.
        into C1 and C2. The C1 output is 121 units rather than 128 because the
        mirror's own junctions add about 6%.
      - ``leakage`` at 125 C on every corner (row leakage_residual): 44.09 nA
-       leaked, 44.09 nA returned, 4 pA left at ff_hot. ``trim_tc`` prints VREF
-       at 85, 105 and 125 C.
+       leaked and 43.87 nA returned at ff_hot, and at most 0.027% of Q1's
+       current left (ss_cold). ``trim_tc`` prints VREF at 85, 105 and 125 C.
    * - R2
      - A plain Miller capacitor lets M6 pass supply ripple, and unequal time
        constants at D1 and D2 turn common ripple into a differential one.
@@ -59,9 +59,11 @@ runs given in the last column.
        VO, CAS and the collectors follow the supply.
      - Blocks collector_max on the 1 us ramp.
      - kv_start drives HOLD, which keeps G6 at VDD through XMH until the
-       PTAT bias runs. The injector through XRI keeps VO below 1.35 V.
+       PTAT bias runs and for about 2.5 us after. Meanwhile a source follower
+       and a sink hold VO near 1.1 V; the follower then fades out.
      - ``startup`` at every corner, both ramps and both temperature ends,
-       printing vc_max_v and the peaks of VO and CAS.
+       printing vc_max_v and the peaks of VO and CAS: at most 1.456 V at the
+       collectors and 1.285 V at VO (ff_hot, 125 C, 1 us ramp).
    * - R6
      - At ss_cold VDD ends at 2.7 V, so a crossing of 2.7 V may never be found,
        and on the 1 ms ramp VREF settles before the crossing.
@@ -100,5 +102,7 @@ Second review
      - Blocks psrr_10k at every corner.
      - XRZD and XCCD from S3 to VSS. The load mirror copies their ripple current
        onto S4, where it cancels XCC's. XCCD came out 1.24 times XCC for the
-       best rejection at tt (45.3 dB).
+       best rejection at tt (45.3 dB then, 46.1 dB with the present start-up).
+       ss_cold (37.6 dB) and ff_hot (42.2 dB) still miss and stand in the
+       pending list.
      - ``psrr`` at every corner, own row psrr_vo_10k at VO.

@@ -30,7 +30,38 @@ and `doc/failures.rst` the failures met on the way.
 
 ## Results
 
-FIGURES_TABLE
+Every figure below is from the schematic (transistors, with estimated wire loads; no
+layout is drawn yet), from one whole run of `signoff run signoff/kakvolt.toml` on this
+circuit. Start-up rows give the worst of both ramps (1 us and 1 ms) and both temperature
+ends at each corner; mismatch rows use 30 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| TC after trim (tc_typical, tc_corners) | at most 15 (tt), 25 ppm/C | 6.69 | 4.42 | 9.01 | met, schematic |
+| TC after trim, stretch | at most 8 ppm/C | 6.69 | | | met, schematic |
+| TC after trim, worst of 30 mismatch samples | at most 40 ppm/C | 12.85 | | | met |
+| V_REF at the picked code, 27 C | 1.199 to 1.201 V | 1.1996 | 1.1998 | 1.1992 | met |
+| Untrimmed V_REF at mid code | 1.19 to 1.21 V | 1.2025 | | | met |
+| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 4.29 | | | missed, pending |
+| Trim span above mid code | at least 20 mV | 23.45 | | | met |
+| Trim span below mid code | at least 20 mV | 21.82 | | | met |
+| PSRR at 10 kHz at VREF | at least 45 dB | 46.08 | 37.64 | 42.24 | missed at ss_cold and ff_hot, pending |
+| PSRR at 10 kHz at VO (own row) | at least 45 dB | 45.89 | 37.56 | 42.11 | missed at ss_cold and ff_hot, pending |
+| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -40.5 | -38.5 | -42.0 | missed, pending |
+| Supply current less the load | at most 50 uA | 37.2 | | | met |
+| Start-up time to 1% | at most 50 us | 17.9 | 28.3 | 19.2 | met |
+| Settled V_REF after power-up | 1.17 to 1.23 V | 1.2016 to 1.2027 | 1.2057 to 1.2109 | 1.1980 to 1.1993 | met |
+| Highest npn13G2 collector voltage | at most 1.5 V | 1.372 | 1.242 | 1.456 | met |
+| Phase margin, core loop | at least 55 deg | 81.8 | 85.9 | 68.1 | met |
+| Phase margin, buffer loop | at least 55 deg | 76.7 | 81.1 | 71.7 | met |
+| Leakage replica residual at 125 C (own row) | within 0.05 % | -0.020 | -0.027 | -0.013 | met |
+| Model against transistors | at most 0.5 mV | | | | not built, pending |
+
+`make curvature` shows what the curvature branch does: after trim at tt the box TC is
+6.7 ppm/C with the branch and 134.3 ppm/C on a copy with R3 left open (schematic, both
+from that run, which writes `doc/curvature.csv` and `doc/curvature.png`).
+
+![VREF after trim at tt, with the curvature branch and with R3 open](doc/curvature.png)
 
 ## Pins
 
