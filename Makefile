@@ -17,6 +17,7 @@ netlist:
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		mkdir -p build; signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
