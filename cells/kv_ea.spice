@@ -35,9 +35,10 @@ XRZ VO CZ VSS rppd w=0.5u l=96u b=0 m=1
 XCC CZ S4 cap_cmim w=62u l=62u
 * Same network from S3 to VSS. S4 follows VDD, so XCC alone would draw supply ripple
 * current into the output side. The copy on the diode side is mirrored onto S4 and cancels it.
-* XCCD is about 1.24 times XCC, the ratio that gave the best rejection at 10 kHz at tt.
+* XCCD is about 1.13 times XCC. A sweep of its side from 56 to 84 um gave the best rejection
+* at 10 kHz at tt and ff_hot at 66 um; the optimum is sharp, within 2 um.
 XRZD S3 CZD VSS rppd w=0.5u l=96u b=0 m=1
-XCCD CZD VSS cap_cmim w=69u l=69u
+XCCD CZD VSS cap_cmim w=66u l=66u
 
 * Divider fine part, sets A near 1.196
 XRAF RAT VB VSS rppd w=1u l=17.6u b=0 m=1
