@@ -36,34 +36,66 @@ cload vref 0 20p
 * ac after op) solved to every node at zero. The check on F at every code
 * below still rejects a run that did not settle.
 optran 1 1 1 0.5u 200u 0
-dc vcode 0 31 1
-let vref = v(vref)
-let vo_low = 0
+* Two sweeps out from mid code, where the nodesets hold. A sweep that started at code 0
+* failed Newton on some mismatch samples and fell back to the transient operating point.
+dc vcode 16 31 1
+let bad = 0
 let k = 0
-while k < 32
+while k < length(v(vref))
   if v(x1.vo)[k] < 1
-    let vo_low = vo_low + 1
+    let bad = bad + 1
   end
   * in a true operating point the start-up injector is off and F sits at VDD
   if v(x1.xstart.f)[k] < v(vdd)[k] - 0.2
-    let vo_low = vo_low + 1
+    let bad = bad + 1
   end
   let k = k + 1
 end
-if vo_low > 0
-  echo "error: VO below 1 V or the start-up injector on at $&vo_low codes"
+let points = length(v(vref))
+let mid = v(vref)[0]
+let high = vecmax(v(vref))
+let low = vecmin(v(vref))
+let vb_mid = v(x1.vb)[0]
+let e_mid = v(x1.e)[0]
+
+dc vcode 16 0 -1
+let bad = dc1.bad
+let k = 0
+while k < length(v(vref))
+  if v(x1.vo)[k] < 1
+    let bad = bad + 1
+  end
+  if v(x1.xstart.f)[k] < v(vdd)[k] - 0.2
+    let bad = bad + 1
+  end
+  let k = k + 1
+end
+let points = dc1.points + length(v(vref)) - 1
+let mid = v(vref)[0]
+let high = max(dc1.high, vecmax(v(vref)))
+let low = min(dc1.low, vecmin(v(vref)))
+let repeat = abs(mid - dc1.mid)
+
+if bad > 0
+  echo "error: VO below 1 V or the start-up injector on at $&bad codes"
 else
-  let vmid = vref[16]
-  let span_high = (vecmax(vref) - vmid) * 1000
-  let span_low = (vmid - vecmin(vref)) * 1000
-  print vref
-  echo "vref_mid_v = $&vmid"
-  echo "span_high_mv = $&span_high"
-  echo "span_low_mv = $&span_low"
-  let vb_mid = v(x1.vb)[16]
-  let e_mid = v(x1.e)[16]
-  echo "vb_mid_v = $&vb_mid"
-  echo "e_mid_v = $&e_mid"
+  if points <> 32
+    echo "error: the two sweeps ran $&points codes, not 32"
+  else
+    if repeat > 20e-6
+      echo "error: the two sweeps start from different solutions at mid code"
+    else
+      let span_high = (high - mid) * 1000
+      let span_low = (mid - low) * 1000
+      let vb_mid = dc1.vb_mid
+      let e_mid = dc1.e_mid
+      echo "vref_mid_v = $&mid"
+      echo "span_high_mv = $&span_high"
+      echo "span_low_mv = $&span_low"
+      echo "vb_mid_v = $&vb_mid"
+      echo "e_mid_v = $&e_mid"
+    end
+  end
 end
 .endc
 .end

@@ -179,26 +179,28 @@ def check_scale(found, expected, what):
         raise BenchError(f"{what}: the sweep ran {found.size} points, not {expected[0]:g} to {expected[-1]:g} ({expected.size})")
 
 
-def check_vo(scale, vo, what, floor=VO_FLOOR_V):
+def _bad_points(scale, values, good, what, name):
+    """Sweep points where good(values) is false, as a count and a short list."""
     scale = np.asarray(scale, dtype=float)
-    vo = np.asarray(vo, dtype=float)
-    if scale.shape != vo.shape:
-        raise BenchError(f"{what}: {scale.size} sweep points but {vo.size} values of VO")
-    low = np.flatnonzero(~(vo > floor))
-    if low.size:
-        points = ", ".join(f"{scale[k]:g} ({vo[k]:.4g} V)" for k in low[:8])
-        raise BenchError(f"{what}: VO is not above {floor:g} V at {low.size} points: {points}")
+    values = np.asarray(values, dtype=float)
+    if scale.shape != values.shape:
+        raise BenchError(f"{what}: {scale.size} sweep points but {values.size} values of {name}")
+    bad = np.flatnonzero(~good(values))
+    return bad.size, ", ".join(f"{scale[k]:g} ({values[k]:.4g} V)" for k in bad[:8])
+
+
+def check_vo(scale, vo, what, floor=VO_FLOOR_V):
+    count, points = _bad_points(scale, vo, lambda values: values > floor, what, "VO")
+    if count:
+        raise BenchError(f"{what}: VO is not above {floor:g} V at {count} points: {points}")
 
 
 def check_startup_off(scale, fgap, what, limit=STARTUP_GAP_V):
-    scale = np.asarray(scale, dtype=float)
-    fgap = np.asarray(fgap, dtype=float)
-    if scale.shape != fgap.shape:
-        raise BenchError(f"{what}: {scale.size} sweep points but {fgap.size} values of VDD - F")
-    on = np.flatnonzero(~(fgap < limit))
-    if on.size:
-        points = ", ".join(f"{scale[k]:g} ({fgap[k]:.3g} V)" for k in on[:8])
-        raise BenchError(f"{what}: the start-up injector is not off (VDD - F not below {limit:g} V) at {on.size} points: {points}")
+    count, points = _bad_points(scale, fgap, lambda values: values < limit, what, "VDD - F")
+    if count:
+        raise BenchError(
+            f"{what}: the start-up injector is not off (VDD - F not below {limit:g} V) at {count} points: {points}"
+        )
 
 
 def check_pins(codes, data, vdd, what):

@@ -73,14 +73,22 @@ def _figures(stdout):
 TAU = 3e-6
 
 
+T0 = RAMP_START + 1e-6 * 2.7 / 3.3
+
+
 def _rise(t, t0, delay=2e-6, final=1.2):
     return np.where(t > t0 + delay, final * (1 - np.exp(-(t - t0 - delay) / TAU)), 0.0)
 
 
+def _rise_folder(tmp_path, ramp_text=None, points=24001, peaks=None):
+    """A run folder with the first-order rise on a 1 us ramp to 3.3 V."""
+    t = np.linspace(0, 120e-6, points)
+    waves = _waves(t, _rise(t, T0), peaks=peaks)
+    return _folder(tmp_path, t, waves, _ramp_text() if ramp_text is None else ramp_text)
+
+
 def test_first_order_rise(tmp_path):
-    t = np.linspace(0, 120e-6, 24001)
-    t0 = RAMP_START + 1e-6 * 2.7 / 3.3
-    folder = _folder(tmp_path, t, _waves(t, _rise(t, t0)), _ramp_text())
+    folder = _rise_folder(tmp_path)
     result = _run(folder, {"SIGNOFF_VDD": "3.3", "SIGNOFF_RAMP": "1e-06"})
     assert result.returncode == 0, result.stderr
     values = _figures(result.stdout)
@@ -115,10 +123,7 @@ def test_settled_before_t0_gives_zero(tmp_path):
 
 @pytest.mark.parametrize("first, second", [("c1", "cd"), ("cd", "c1")])
 def test_highest_collector_in_either_order(tmp_path, first, second):
-    t = np.linspace(0, 120e-6, 24001)
-    t0 = RAMP_START + 1e-6 * 2.7 / 3.3
-    peaks = {first: (5e-6, 1.45), second: (9e-6, 1.38)}
-    folder = _folder(tmp_path, t, _waves(t, _rise(t, t0), peaks=peaks), _ramp_text())
+    folder = _rise_folder(tmp_path, peaks={first: (5e-6, 1.45), second: (9e-6, 1.38)})
     result = _run(folder)
     assert result.returncode == 0, result.stderr
     assert _figures(result.stdout)["vc_max_v"] == pytest.approx(1.45)
@@ -128,7 +133,7 @@ def test_highest_collector_in_either_order(tmp_path, first, second):
 def test_late_excursion_counts(tmp_path):
     # a dip out of the band at 60 us moves the settling time past it
     t = np.linspace(0, 120e-6, 24001)
-    t0 = RAMP_START + 1e-6 * 2.7 / 3.3
+    t0 = T0
     vref = _rise(t, t0)
     vref[(t > 60e-6) & (t < 61e-6)] = 1.15
     folder = _folder(tmp_path, t, _waves(t, vref), _ramp_text())
@@ -147,9 +152,7 @@ def test_unsettled_end_fails(tmp_path):
 
 
 def test_ramp_disagreeing_with_signoff_fails(tmp_path):
-    t = np.linspace(0, 120e-6, 24001)
-    t0 = RAMP_START + 1e-6 * 2.7 / 3.3
-    folder = _folder(tmp_path, t, _waves(t, _rise(t, t0)), _ramp_text())
+    folder = _rise_folder(tmp_path)
     result = _run(folder, {"SIGNOFF_RAMP": "0.001"})
     assert result.returncode != 0
     assert "SIGNOFF_RAMP" in result.stderr
@@ -160,9 +163,7 @@ def test_ramp_disagreeing_with_signoff_fails(tmp_path):
     ["", "ramp_start_s 1e-06\nramp_s 1e-06\n", "ramp_start_s 1e-06\nramp_s x\nsupply_v 3.3\n", "ramp 1e-6\n"],
 )
 def test_garbled_ramp_file_fails(tmp_path, ramp_text):
-    t = np.linspace(0, 120e-6, 24001)
-    t0 = RAMP_START + 1e-6 * 2.7 / 3.3
-    folder = _folder(tmp_path, t, _waves(t, _rise(t, t0)), ramp_text)
+    folder = _rise_folder(tmp_path, ramp_text=ramp_text)
     assert _run(folder).returncode != 0
 
 
@@ -174,9 +175,7 @@ def test_missing_waves_fail(tmp_path):
 
 
 def test_garbled_waves_fail(tmp_path):
-    t = np.linspace(0, 120e-6, 2001)
-    t0 = RAMP_START + 1e-6 * 2.7 / 3.3
-    folder = _folder(tmp_path, t, _waves(t, _rise(t, t0)), _ramp_text())
+    folder = _rise_folder(tmp_path, points=2001)
     text = (folder / "startup.txt").read_text().splitlines()
     text[100] = text[100].replace("e", "x", 3)
     (folder / "startup.txt").write_text("\n".join(text) + "\n")
@@ -185,7 +184,7 @@ def test_garbled_waves_fail(tmp_path):
 
 def test_supply_short_of_its_value_fails(tmp_path):
     t = np.linspace(0, 120e-6, 24001)
-    t0 = RAMP_START + 1e-6 * 2.7 / 3.3
+    t0 = T0
     columns = _waves(t, _rise(t, t0))
     columns["sup"] = columns["sup"] * 0.9
     folder = _folder(tmp_path, t, columns, _ramp_text())

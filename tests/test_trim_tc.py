@@ -35,6 +35,13 @@ def _garble(tmp_path, case, edit):
     return path
 
 
+def _garble_half(tmp_path, sweep, half, edit):
+    """The two halves of a sweep's case, with the one that half names edited."""
+    paths = {name: CASES / f"trim_tc_{sweep}_{name}.txt" for name in ("up", "down")}
+    paths[half] = _garble(tmp_path, paths[half].name, edit)
+    return paths["up"], paths["down"]
+
+
 def _drop_row(text, first_field):
     lines = text.splitlines(keepends=True)
     return "".join(line for line in lines if not re.match(rf"\s*{re.escape(first_field)}\s", line))
@@ -182,11 +189,7 @@ def test_temp_sweep_at_other_vdd_fails():
     ],
 )
 def test_temp_sweep_garbled(tmp_path, half, edit, message):
-    up, down = TEMP_UP, TEMP_DOWN
-    if half == "up":
-        up = _garble(tmp_path, "trim_tc_temp_up.txt", edit)
-    else:
-        down = _garble(tmp_path, "trim_tc_temp_down.txt", edit)
+    up, down = _garble_half(tmp_path, "temp", half, edit)
     with pytest.raises(trim_tc.BenchError, match=message):
         trim_tc.read_temp_sweep(up, down, CODE, VDD)
 
@@ -202,11 +205,7 @@ def test_temp_sweep_garbled(tmp_path, half, edit, message):
     ],
 )
 def test_code_sweep_garbled(tmp_path, half, edit, message):
-    up, down = CODE_UP, CODE_DOWN
-    if half == "up":
-        up = _garble(tmp_path, "trim_tc_code_up.txt", edit)
-    else:
-        down = _garble(tmp_path, "trim_tc_code_down.txt", edit)
+    up, down = _garble_half(tmp_path, "code", half, edit)
     with pytest.raises(trim_tc.BenchError, match=message):
         trim_tc.read_code_sweep(up, down, VDD)
 
