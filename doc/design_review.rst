@@ -101,8 +101,8 @@ Second review
        at 10 kHz both without the copy and with XCC moved to G6.
      - Blocks psrr_10k at every corner.
      - XRZD and XCCD from S3 to VSS. The load mirror copies their ripple current
-       onto S4, where it cancels XCC's. XCCD came out 1.24 times XCC for the
-       best rejection at tt (45.3 dB then, 46.1 dB with the present start-up).
-       ss_cold (37.6 dB) and ff_hot (42.2 dB) still miss and stand in the
-       pending list.
+       onto S4, where it cancels XCC's. A sweep of XCCD from 56 to 84 um a side
+       gave the best rejection at tt and ff_hot at 66 um, 1.13 times XCC.
+       ss_cold still misses, because a second path through kv_bias adds there,
+       and stands in the pending list.
      - ``psrr`` at every corner, own row psrr_vo_10k at VO.

@@ -115,7 +115,9 @@ Trim sweeps from code 0 did not converge
    and with reltol=1e-4 VREF settled up to 0.8 mV away from the solution
    depending on the starting guess, more than the TC budget. trim_tc sweeps
    in two halves from mid code (and from 25 C) with reltol=1e-6, and checks
-   that both halves start from the same solution.
+   that both halves start from the same solution. trim_span met the same
+   failure on one of its 30 samples, whose transient fallback moved sigma from
+   4.08 to 4.29 mV, and now sweeps the same way.
 
 Buffer overshoot at power-up
    With a Miller capacitor of 2.2 pF the buffer's input stage slewed faster
