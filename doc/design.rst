@@ -89,7 +89,9 @@ Input pair
 Compensation
    The cascode compensation of the plan is kept (XCC with XRZ into S4), with
    the matching XCCD and XRZD from S3 to VSS that cancel the supply current
-   which XCC draws from S4. The cascode at S4 runs at 0.5 uA, so the pole pair
+   which XCC draws from S4. The cancellation is sharp: XCCD is 66 um a side
+   (1.13 times XCC), and 4 um either way costs 5 dB at tt or ff_hot. The
+   cascode at S4 runs at 0.5 uA, so the pole pair
    that XCC forms with it and the load on VO was nearly undamped. Smaller M6
    units and a 5.4 pF capacitor from G6 to VDD damp it. The capacitor is
    returned to VDD, so G6 keeps following the supply.
@@ -112,7 +114,7 @@ Start-up
    ramp on F (a twentieth of a unit into 1.8 pF) then turns the injector off
    over some tens of microseconds, so the loop takes VO over without a step.
    After release the gate of M6 slews down from VDD through the 5.4 pF damping
-   capacitor, which sets most of the start-up time: 18 us at tt and 28 us at
+   capacitor, which sets most of the start-up time: 18 us at tt and 27 us at
    ss_cold and -40 C on the 1 us ramp (``signoff sim signoff/kakvolt.toml
    startup``, schematic). Every node of kv_start is held by a device that is
    on in regulation (R by a keeper, NJ and NK by pull-downs from NREF, PK by a

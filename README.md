@@ -42,17 +42,17 @@ ends at each corner; mismatch rows use 30 fixed-seed samples at tt.
 | TC after trim, worst of 30 mismatch samples | at most 40 ppm/C | 12.85 | | | met |
 | V_REF at the picked code, 27 C | 1.199 to 1.201 V | 1.1996 | 1.1998 | 1.1992 | met |
 | Untrimmed V_REF at mid code | 1.19 to 1.21 V | 1.2025 | | | met |
-| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 4.29 | | | missed, pending |
+| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 4.08 | | | missed, pending |
 | Trim span above mid code | at least 20 mV | 23.45 | | | met |
 | Trim span below mid code | at least 20 mV | 21.82 | | | met |
-| PSRR at 10 kHz at VREF | at least 45 dB | 46.08 | 37.64 | 42.24 | missed at ss_cold and ff_hot, pending |
-| PSRR at 10 kHz at VO (own row) | at least 45 dB | 45.89 | 37.56 | 42.11 | missed at ss_cold and ff_hot, pending |
-| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -40.5 | -38.5 | -42.0 | missed, pending |
+| PSRR at 10 kHz at VREF | at least 45 dB | 46.37 | 38.26 | 46.16 | missed at ss_cold, pending |
+| PSRR at 10 kHz at VO (own row) | at least 45 dB | 46.22 | 38.18 | 45.94 | missed at ss_cold, pending |
+| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -45.5 | -43.9 | -46.3 | missed, pending |
 | Supply current less the load | at most 50 uA | 37.2 | | | met |
-| Start-up time to 1% | at most 50 us | 17.9 | 28.3 | 19.2 | met |
+| Start-up time to 1% | at most 50 us | 17.7 | 27.2 | 19.2 | met |
 | Settled V_REF after power-up | 1.17 to 1.23 V | 1.2016 to 1.2027 | 1.2057 to 1.2109 | 1.1980 to 1.1993 | met |
 | Highest npn13G2 collector voltage | at most 1.5 V | 1.372 | 1.242 | 1.456 | met |
-| Phase margin, core loop | at least 55 deg | 81.8 | 85.9 | 68.1 | met |
+| Phase margin, core loop | at least 55 deg | 80.7 | 85.9 | 68.1 | met |
 | Phase margin, buffer loop | at least 55 deg | 76.7 | 81.1 | 71.7 | met |
 | Leakage replica residual at 125 C (own row) | within 0.05 % | -0.020 | -0.027 | -0.013 | met |
 | Model against transistors | at most 0.5 mV | | | | not built, pending |
