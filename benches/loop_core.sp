@@ -46,8 +46,8 @@ if v(vo) < 1
   echo "error: VO below 1 V at the operating point"
   quit 1
 end
-* A failed operating point falls back to a short transient, which leaves the start-up
-* injector half on. In a true one F sits at VDD.
+* In a true operating point F sits at VDD. A transient fallback that did not settle
+* leaves it lower, with the injector still on.
 if v(xstart.f) < v(vdd) - 0.2
   echo "error: the start-up injector is not off at the operating point"
   quit 1

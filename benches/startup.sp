@@ -2,8 +2,7 @@
 .include cells/kakvolt.spice
 
 * Supply ramp
-* signoff sets ramp for each run, so this value only serves a run by hand
-.param ramp=1e-6
+* The ramp time comes from signoff as .param ramp (1 us and 1 ms), so the deck sets none.
 .param ramp_start=1e-6
 .param settle=100e-6
 .param tstop={ramp_start + ramp + settle}

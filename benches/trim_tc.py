@@ -31,23 +31,6 @@ REPEAT_TOLERANCE_V = 20e-6
 # whole TC budget. These tolerances give the same V_REF to 1 uV from any start.
 TOLERANCES = "reltol=1e-6 vntol=1e-9 abstol=1e-15"
 
-NODESETS = (
-    "v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.4 v(x1.cas)=2.22 v(vref)=1.2 "
-    "v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}"
-)
-# Without these the first Newton pass meets a singular matrix at the nodes that only
-# a resistor ties to the rest (czd, cz, zero), and gmin stepping fails at some codes
-# and temperatures. Values hold at every corner, from settled power-ups.
-INNER_NODESETS = (
-    "v(x1.d1)={vdd-0.5} v(x1.d2)={vdd-0.5} v(x1.c1)=1.3 v(x1.c2)=1.3 v(x1.tail)={vdd-1.5} "
-    "v(x1.o1n)={vdd-0.67} v(x1.o1p)={vdd-1.13} v(x1.pbias)={vdd-0.9} v(x1.xea.s3)={vdd-0.5} "
-    "v(x1.xea.s4)={vdd-0.5} v(x1.xea.czd)={vdd-0.5} v(x1.xea.cz)=1.2 v(x1.xbuf.stage1)=0.6 v(x1.xbuf.zero)=0.6"
-)
-# The start-up nodes, which only the keepers and pull-downs hold in regulation
-STARTUP_NODESETS = (
-    "v(x1.xstart.r)={vdd} v(x1.xstart.f)={vdd} v(x1.xstart.y)=0 v(x1.xstart.na)=0 "
-    "v(x1.xstart.nj)=0 v(x1.xstart.nk)=0 v(x1.xstart.pk)=1.2 v(x1.xstart.pb1)={vdd-0.9}"
-)
 # In a true operating point F sits at VDD and the injector is off. A failed one falls back
 # to a short transient that leaves F low, so the gap from VDD to F is checked at every point.
 STARTUP_GAP_V = 0.2
@@ -91,7 +74,7 @@ def split_expressions(bits=BITS):
 
 # Deck text
 
-def netlist(header, cells, top):
+def netlist(header, cells, top, guesses):
     lines = [
         f'.include "{header}"',
         f'.include "{cells}"',
@@ -114,9 +97,7 @@ def netlist(header, cells, top):
         "rload vref 0 240k",
         "cload vref 0 20p",
         "",
-        f".nodeset {NODESETS}",
-        f".nodeset {INNER_NODESETS}",
-        f".nodeset {STARTUP_NODESETS}",
+        f'.include "{guesses}"',
     ]
     return "\n".join(lines)
 
@@ -284,7 +265,8 @@ def environment():
     cells = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     top = Path.cwd() / "cells" / "kakvolt.spice"
-    for path in (header, cells, top):
+    guesses = Path.cwd() / "benches" / "operating_point.inc"
+    for path in (header, cells, top, guesses):
         if not path.is_file():
             raise BenchError(f"{path} is missing")
     if not folder.is_dir():
@@ -293,21 +275,7 @@ def environment():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise BenchError(f"SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-    return header, cells, top, folder, vdd
-
-
-def spice_init(folder):
-    """Make sure ngspice runs one thread in this folder, with the kit's device models.
-
-    A .spiceinit in the run folder hides the one in SPICE_USERINIT_DIR, which loads the
-    compiled models, so we start from that file's lines instead of writing a bare one.
-    """
-    local = folder / ".spiceinit"
-    shared = Path(os.environ.get("SPICE_USERINIT_DIR") or folder) / ".spiceinit"
-    source = local if local.is_file() else shared
-    lines = source.read_text().splitlines() if source.is_file() else []
-    lines = [line for line in lines if not re.match(r"\s*set\s+num_threads\b", line)]
-    local.write_text("\n".join(lines + ["set num_threads=1"]) + "\n")
+    return header, cells, top, guesses, folder, vdd
 
 
 def simulate(folder, name, text):
@@ -330,12 +298,11 @@ def write_table(path, temps, vref, vo):
 # Bench
 
 def run():
-    header, cells, top, folder, vdd = environment()
-    spice_init(folder)
+    header, cells, top, guesses, folder, vdd = environment()
     corner = os.environ["SIGNOFF_CORNER"]
     seed = os.environ.get("SIGNOFF_SEED", "")
     where = corner + (f" sample {seed}" if seed else "")
-    body = netlist(header, cells, top)
+    body = netlist(header, cells, top, guesses)
 
     # Trim at 27 C
     log = simulate(folder, "code_sweep", code_deck(f"trim_tc code sweep at 27 C, {where}", body))

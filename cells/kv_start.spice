@@ -59,7 +59,7 @@ XCF F VSS cap_cmim w=35u l=35u
 * long PMOS switch: limits the current when F is low and turns off gradually
 XMJ NA F VDD VDD sg13_hv_pmos w=1u l=4u ng=1
 XRJ NA NJ VSS rppd w=0.5u l=480u b=0 m=1
-* NMOS diode, matches the VGS of XMO
+* NMOS diode, one VGS above NK
 XDN NJ NJ NK VSS sg13_hv_nmos w=1u l=2.5u ng=1
 * PMOS diode (gate and drain at VSS), puts NK one |VT| above VSS
 XDP VSS VSS NK NK sg13_hv_pmos w=10u l=1u ng=1

@@ -237,7 +237,8 @@ def test_check_temperature():
 # Decks and the run folder
 
 def test_decks_hold_both_sweeps(tmp_path):
-    body = trim_tc.netlist(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kakvolt.spice")
+    guesses = tmp_path / "operating_point.inc"
+    body = trim_tc.netlist(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "kakvolt.spice", guesses)
     code = trim_tc.code_deck("trim_tc code sweep", body)
     temp = trim_tc.temp_deck("trim_tc temperature sweep", body, CODE)
     assert code.startswith("* trim_tc code sweep\n") and code.rstrip().endswith(".end")
@@ -249,6 +250,9 @@ def test_decks_hold_both_sweeps(tmp_path):
         assert line in body.splitlines()
     header_at = body.index("header.spice")
     assert header_at < body.index("cells.spice") < body.index("kakvolt.spice") < body.index(".temp 27")
+    # the operating-point guesses are the DC benches' own file, after the netlist
+    assert f'.include "{guesses}"' in body.splitlines()
+    assert body.index("rload vref") < body.index("operating_point.inc")
 
 
 def test_temp_sweep_names_and_ends(tmp_path):
@@ -267,24 +271,6 @@ def test_temp_sweep_names_and_ends(tmp_path):
     up = trim_tc.read_wrdata(tmp_path / "half0.txt", vectors=["temp-sweep", "vb"])["temp-sweep"]
     down = trim_tc.read_wrdata(tmp_path / "half1.txt", vectors=["temp-sweep", "vb"])["temp-sweep"]
     trim_tc.check_scale(np.concatenate([down[::-1], up[1:]]), trim_tc.TEMPS, "temps")
-
-
-def test_spice_init_keeps_models_and_one_thread(tmp_path, monkeypatch):
-    shared = tmp_path / "shared"
-    shared.mkdir()
-    (shared / ".spiceinit").write_text("set num_threads=8\nosdi /kit/psp103.osdi\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(shared))
-    trim_tc.spice_init(folder)
-    lines = (folder / ".spiceinit").read_text().splitlines()
-    assert "osdi /kit/psp103.osdi" in lines
-    assert [line for line in lines if "num_threads" in line] == ["set num_threads=1"]
-
-    # A file already in the folder is kept and only its thread count is set
-    (folder / ".spiceinit").write_text("osdi /other.osdi\nset num_threads = 4\n")
-    trim_tc.spice_init(folder)
-    assert (folder / ".spiceinit").read_text().splitlines() == ["osdi /other.osdi", "set num_threads=1"]
 
 
 def test_environment_needs_signoff(monkeypatch):
