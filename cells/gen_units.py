@@ -31,9 +31,9 @@ def string(prefix, count, start, end, unit=UNIT):
 BLOCKS = {
     "kv_core.spice": {
         "array": (
-            npn_array("Q1", 512, "C1", "VB", "EQ1")
-            + npn_array("Q2", 64, "C2", "VB", "E")
-            + npn_array("QD", 100, "CD", "VSS", "VSS")
+            npn_array("Q1", 1024, "C1", "VB", "EQ1")
+            + npn_array("Q2", 128, "C2", "VB", "E")
+            + npn_array("QD", 148, "CD", "VSS", "VSS")
         ),
         "loads": string("RC1", 88, "VDD", "D1") + string("RC2", 11, "VDD", "D2"),
         "ptat": string("R1", 19, "EQ1", "E") + string("R2", 7, "E", "R2T"),
@@ -49,9 +49,11 @@ BLOCKS = {
         "divider": string("RA", 5, "VO", "RAT") + string("RB", 30, "VB", "VSS"),
     },
     "kv_bias.spice": {
+        "replica": npn_array("QP", 16, "CP", "VB", "EP"),
         "ptat": string("RP", 76, "EP", "VSS"),
     },
     "kv_curv.spice": {
+        "q3": npn_array("Q3", 48, "C3", "VB", "E3"),
         "r3": string("R3", 3, "E3", "R3T"),
     },
 }

@@ -2,15 +2,25 @@
 
 .subckt kv_bias VDD VSS VB VO CAS NBIAS PBIAS NREF C1 C2 LK
 
-* PTAT replica, 8 units at the Q2 density
-XQP1 CP VB EP VSS npn13G2 Nx=1 selft=0
-XQP2 CP VB EP VSS npn13G2 Nx=1 selft=0
-XQP3 CP VB EP VSS npn13G2 Nx=1 selft=0
-XQP4 CP VB EP VSS npn13G2 Nx=1 selft=0
-XQP5 CP VB EP VSS npn13G2 Nx=1 selft=0
-XQP6 CP VB EP VSS npn13G2 Nx=1 selft=0
-XQP7 CP VB EP VSS npn13G2 Nx=1 selft=0
-XQP8 CP VB EP VSS npn13G2 Nx=1 selft=0
+* PTAT replica, 16 units at the Q2 density
+* begin generated replica
+XQP_1 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_2 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_3 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_4 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_5 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_6 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_7 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_8 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_9 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_10 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_11 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_12 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_13 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_14 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_15 CP VB EP VSS npn13G2 Nx=1 selft=0
+XQP_16 CP VB EP VSS npn13G2 Nx=1 selft=0
+* end generated replica
 XMCP PBIAS CAS CP VSS sg13_hv_nmos w=4u l=1u ng=1
 
 * PMOS bias mirror

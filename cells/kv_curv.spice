@@ -2,7 +2,8 @@
 
 .subckt kv_curv VDD VSS VB E CAS ICONST
 
-* Q3, 24 units at the Q2 current density so that R3 carries little constant current
+* Q3, 48 units at the Q2 current density so that R3 carries little constant current
+* begin generated q3
 XQ3_1 C3 VB E3 VSS npn13G2 Nx=1 selft=0
 XQ3_2 C3 VB E3 VSS npn13G2 Nx=1 selft=0
 XQ3_3 C3 VB E3 VSS npn13G2 Nx=1 selft=0
@@ -27,6 +28,31 @@ XQ3_21 C3 VB E3 VSS npn13G2 Nx=1 selft=0
 XQ3_22 C3 VB E3 VSS npn13G2 Nx=1 selft=0
 XQ3_23 C3 VB E3 VSS npn13G2 Nx=1 selft=0
 XQ3_24 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_25 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_26 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_27 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_28 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_29 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_30 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_31 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_32 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_33 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_34 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_35 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_36 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_37 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_38 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_39 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_40 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_41 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_42 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_43 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_44 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_45 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_46 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_47 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+XQ3_48 C3 VB E3 VSS npn13G2 Nx=1 selft=0
+* end generated q3
 * cascode keeps C3 near the other collectors
 XMC3 VDD CAS C3 VSS sg13_hv_nmos w=12u l=1u ng=2
 
