@@ -1,16 +1,27 @@
 # Kakvolt: typical-corner benches, tests and sign-off
+# A missed row only shows in the table; a bench that gives no figure fails the target.
 SHELL := /bin/bash
 
 CONFIG := signoff/kakvolt.toml
-BENCHES := trim_span trim_tc psrr loop_core loop_buf idd startup
+BENCHES := trim_span trim_tc psrr loop_core loop_buf leakage idd startup
 PYTHON ?= python3
 
 .PHONY: all netlist test curvature clean
 
 all: netlist
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@failed=""; \
+	for bench in $(BENCHES); do \
+		rm -rf build/signoff/kakvolt.sim.$$bench; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
+		table=build/signoff/kakvolt.sim.$$bench/spec/table.md; \
+		if [ ! -s $$table ] || grep -q 'not measured' $$table; then failed="$$failed $$bench"; fi; \
+	done; \
+	echo; echo "Typical corner, schematic:"; \
+	for bench in $(BENCHES); do tail -n +3 build/signoff/kakvolt.sim.$$bench/spec/table.md 2>/dev/null; done; \
+	awk -F, '$$1 == "vref_mid" { printf "VREF at 27 C, mid code: %s V\n", $$3 } \
+		$$1 == "vref_trimmed" { printf "VREF at 27 C, trimmed: %s V\n", $$3 }' \
+		build/signoff/kakvolt.sim.trim_span/spec/values.csv build/signoff/kakvolt.sim.trim_tc/spec/values.csv 2>/dev/null; \
+	if [ -n "$$failed" ]; then echo "Benches that did not run:$$failed"; exit 1; fi
 
 netlist:
 	$(PYTHON) cells/gen_units.py
