@@ -4,8 +4,10 @@ SHELL := /bin/bash
 CONFIG := signoff/kakvolt.toml
 BENCHES := trim_span trim_tc psrr loop_core loop_buf idd startup
 PYTHON ?= python3
+# KLayout's Python, with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist test curvature clean
+.PHONY: all netlist layout test curvature clean
 
 all: netlist
 	@for bench in $(BENCHES); do \
@@ -15,7 +17,7 @@ all: netlist
 netlist:
 	$(PYTHON) cells/gen_units.py
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@for config in signoff/*.toml; do \
@@ -25,6 +27,11 @@ test: netlist
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+layout: build/gds/kv_core.gds
+
+build/gds/kv_core.gds: layout/kv_core.py
+	$(KLAYOUT_PYTHON) layout/kv_core.py
 
 curvature:
 	$(PYTHON) benches/curvature.py
