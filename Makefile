@@ -7,7 +7,7 @@ PYTHON ?= python3
 # KLayout's Python, with the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout test curvature clean
+.PHONY: all netlist layout layout-plot test curvature clean
 
 all: netlist
 	@for bench in $(BENCHES); do \
@@ -32,6 +32,9 @@ layout: build/gds/kv_core.gds
 
 build/gds/kv_core.gds: layout/kv_core.py
 	$(KLAYOUT_PYTHON) layout/kv_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_kv_core.py
 
 curvature:
 	$(PYTHON) benches/curvature.py
