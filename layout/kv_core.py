@@ -113,6 +113,7 @@ kit.read(f"{PDK}/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 
+TRACK_WIDTH = 0.2
 TRACK = {"C2": 2.8, "C1": 2.0, "CD": 2.0, "EQ1": 0.0, "VSS": 0.0, "E": -2.2, "VB": -2.9}
 
 
@@ -172,7 +173,7 @@ for row in range(ROWS):
     else:
         nets = ["C1", "EQ1", "VB"] + (["C2", "E"] if (row - 1) % 3 == 1 else [])
     for net in nets:
-        hline("Metal3", 0.2, ARRAY_RIGHT - 0.2, y + TRACK[net], 0.4)
+        hline("Metal3", 0.2, ARRAY_RIGHT - 0.2, y + TRACK[net], TRACK_WIDTH)
 
 # dummy columns: CD and VSS in Metal2 along the ring, joined to the ring rows' tracks
 for column in (0, COLUMNS - 1):
