@@ -136,6 +136,126 @@ Curvature run
    figure shows the whole contribution of the branch, not its curvature term
    alone.
 
+Layout
+------
+
+kv_core is drawn by ``layout/kv_core.py``, which ``make layout`` runs with
+KLayout's Python to write ``build/gds/kv_core.gds`` (the GDS is built, never
+committed). It places the kit's fixed npn13G2 cell from ``sg13g2_pr.gds`` and
+the kit's rppd, sg13_hv nmos, cap_cmim and ptap1 PCells, and types every wire
+as a straight line with its vias. ``make layout-plot`` draws the floor plan
+below from the GDS, colouring each npn unit by the emitter track that its own
+wiring reaches.
+
+.. image:: kv_core_layout.png
+
+Floor plan
+   The npn array fills the top, 335 by 185 um. A row of substrate ties runs
+   under it. Below that sit XCD2 and the row of load resistors, and along the
+   bottom the input pair between its dummies, the three cascodes, the row of
+   R1 and R2 and the trim segments, over a second row of ties. The core is 335
+   by 253 um.
+
+Array
+   The 48 by 24 inner grid is cut into 3 by 3 tiles, each with one Q2 unit at
+   its centre and eight Q1 units around it, so 16 by 8 tiles hold 128 Q2 and
+   1024 Q1 units. Both devices have their centroid at the centre of the array,
+   so a linear gradient in either direction cancels. Every unit is its own npn13G2 instance with its own
+   mismatch draw, and the extracted netlist keeps 1300 npn13G2 lines. Each row
+   carries Metal3 tracks for C1, EQ1 and VB, and the rows with Q2 units also
+   tracks for C2 and E. A unit reaches its tracks through short Metal2 stubs.
+   Metal4 lines cross the array, join each net's tracks and run on down to the
+   devices that they feed: C1 and C2 to the cascodes, EQ1 and E to the R1 and
+   R2 row.
+
+Dummy ring
+   The 148 ring units have their collectors on CD and base and emitter on
+   VSS, as in the schematic. CD and VSS each run around the ring, in Metal2
+   along its columns and in Metal3 along its top and bottom rows, and CD runs
+   down to XMCL in Metal4.
+
+Substrate ties
+   The pSD ring of each npn13G2 cell counts as a substrate tie for the kit's
+   LU.b rule (N+ active within 20 um of a tie), so the array meets that rule by
+   construction. Those rings have no contacts, so ptap1 rows under the array
+   and along the bottom of the core, 4 um below the MOS row, tie the substrate
+   to VSS. Every VSS piece also joins the ties in metal, because
+   LVS does not accept a device that reaches its net only through the
+   substrate.
+
+Resistors
+   R_C1 and R_C2 share one row of 99 units between two dummies, in which every
+   nine units hold one R_C2 unit between four R_C1 units on each side. R1 and
+   R2 share a second row, with the seven R2 units spread among the 19 of R1
+   and the fine part of R2 beside them. A string joins its units in row order,
+   alternately at the top and the bottom, through Metal2 lanes above and below
+   the row. The dummies have both ends on VSS, and the netlist compare drops
+   them. The 31 trim units sit in one row with Metal1 links, and T1 to T4 are
+   the links between the binary segments.
+
+MOS row
+   XM1 and XM2 are drawn as two 10 um fingers each, in separate PCells, in the
+   order XMD1, XM1, XM2, XM2, XM1, XMD2. Each device has one finger with its
+   source on the left and one with its source on the right, so the pair shares
+   its centroid and its current direction. The compare merges parallel
+   fingers, so the schematic keeps XM1 and XM2 as one device each. XMC2 keeps
+   its four fingers. All MOS devices share one ThickGateOx region.
+
+Sense nodes
+   D1 and D2 leave the left end of the load resistor row and run straight down
+   to the MOS row in Metal4, and XCD2 hangs on D2 through a TopMetal1 tab. The
+   extraction adds 44 fF to D1 and 55 fF to D2. Ripple on VDD reaches D1 and D2
+   through R_C1 and R_C2, so their difference is set by how well R_C1 C(D1)
+   matches R_C2 C(D2). XCD2 is sized on the extracted layout: at 43.1 um the two
+   time constants agree at tt (about 170 ns), and the MIM's own corners leave about
+   14 ns of difference at ss_cold and ff_hot. With 42 um the extraction read
+   -57.8 dB at ff_hot.
+
+``benches/core_ripple.sp`` measures this on the core alone, the row
+core_ripple_10k of ``signoff/kv_core.toml``. It holds kv_core with kv_trim at
+mid code, puts the ripple on VDD through 10 ohm, drives VB through 25 kohm (the
+divider's source impedance) from a level that it first sets for V(D1) = V(D2),
+drives CAS through 50 kohm, and loads O1N, O1P and TAIL with resistors that set
+the amplifier's 0.5 uA a side. The bound is the -60 dB that the design review
+(finding R2) asks of the time-constant match, and that sense_ripple_10k holds
+the closed loop to.
+
+.. list-table:: ``signoff run signoff/kv_core.toml`` (SIGNOFF PASS)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no violation in the kit's KLayout decks, LU.b and the wide-metal rules
+       included
+   * - lvs
+     - 1465 devices and 18 ports match
+   * - pex
+     - 3610 fF of wiring capacitance (parasitics "c")
+   * - area
+     - 84916 um2 (335 by 253 um)
+   * - core_ripple_10k, extracted
+     - -83.7 dB at tt, -61.1 dB at ss_cold, -61.2 dB at ff_hot
+   * - core_ripple_10k, schematic
+     - -55.8 dB at tt, -51.8 dB at ss_cold, -65.1 dB at ff_hot
+   * - layout fault q2_collector_on_c1
+     - caught by lvs
+
+The schematic figures are from ``signoff sim signoff/kv_core.toml core_ripple
+--schematic`` at each corner. The schematic no longer carries wire loads, so it
+misses the drawn 44 fF on D1 and reads worse than the extraction.
+
+What the drawn core does to the core loop
+   The array's wiring puts 0.40 pF from EQ1 to VSS and 0.32 pF from C1 to
+   VSS in the extraction. Most of it sits in the units' own metal and stubs,
+   since halving the width of the Metal3 tracks moved both by about 1%. The
+   core loop is very sensitive to both. loop_core at tt gave 71.1 degrees on the
+   schematic and 35.6 degrees with the extracted core (``signoff sim`` on a
+   copy of ``signoff/kakvolt.toml`` that adds kv_core's layout key). Adding
+   only 0.4 pF at EQ1 and 0.33 pF at C1 to the schematic gave 34.9 degrees.
+   The amplifier's compensation has to be revisited before the top level runs
+   the extracted core.
+
 Measured results
 ----------------
 

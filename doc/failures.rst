@@ -123,3 +123,37 @@ Buffer overshoot at power-up
    With a Miller capacitor of 2.2 pF the buffer's input stage slewed faster
    than the pull-up could charge 20 pF, stage1 wound down, and VREF overshot
    by 5% at power-up. XC1 is 3.5 pF.
+
+Dummy bases bare in Metal2 (M2.c)
+   The kit's deck flagged 148 Via1 cuts, one on the base of every ring unit,
+   where the Metal2 that shorts base to emitter ended flush with the cut. It
+   now ends 0.05 um past it.
+
+A lone via pad under the 0.144 um2 Metal2 area (M2.d)
+   The LK lane under XMCL holds one via only, and its Metal2 was a 0.3 um
+   square. Every lane in the MOS row now runs 0.2 um past its outer vias.
+
+D2 open in LVS
+   A resistor string always began at the left end of its row, so R_C2 ended at
+   the right end while the lane to XCD2 and the MOS row ran from the left, and
+   the compare found D2 in two pieces. The load resistors now run from VDD at
+   the right to D1 and D2 at the left.
+
+Wire loads in the drawn schematic
+   LVS counted six cap_cmim in the schematic and one in the layout: the five
+   estimated wire loads. They left kv_core.spice once the extraction brought
+   the real ones.
+
+Sense-node time constants on the extraction
+   With XCD2 at 42 um, core_ripple_10k on the extracted core read -67.0 dB at
+   tt, -71.5 dB at ss_cold and -57.8 dB at ff_hot against -60 dB. The drawn
+   wiring adds 44 fF to D1, and the MIM's corners move R_C2 C(D2) by about
+   10% against the gate capacitance that dominates D1. At 43.1 um the time
+   constants agree at tt and the corners read -61.1 and -61.2 dB (both from
+   ``signoff run signoff/kv_core.toml``).
+
+Core loop margin with the drawn core (open)
+   loop_core at tt gave 35.6 degrees with the extracted core against 71.1 on
+   the schematic. The array's capacitance from EQ1 and C1 to VSS (0.40 and
+   0.32 pF) accounts for it, and narrower tracks barely reduce it. The fix
+   belongs in the amplifier's compensation.
