@@ -30,10 +30,10 @@ COLUMNS, ROWS = 3 * TILES_X + 2, 3 * TILES_Y + 2
 # Floor plan, in um from the lower left corner of the array
 CHANNEL_Y = -3.1
 XCD2_X, XCD2_TOP = 8.6, -5.6
-RC_X, RC_Y = 58, -29
+RC_X, RC_Y = XCD2_X + XCD2_SIDE + 6.3, -29
 PAIR_X, MOS_Y = 8, -64
 RP_X, RP_Y = 115, -58
-TRIM_X, TRIM_Y = 182, -63.5
+TRIM_Y = -63.5
 BAND_B_TIE_Y = -68.2
 
 LAYERS = {
@@ -202,55 +202,62 @@ def trunk(net, x, y_end):
 #
 # Each string runs from unit to unit in the order of the row, joined alternately at the
 # top and the bottom. A pin reaches its Metal2 lane by a Metal1 stub: lane 1 holds the
-# first string's links, lane 2 the second's, and lanes 3 and up the string ends.
+# first string's links, lane 2 the second's, and lanes 3 and up the string ends, one
+# lane for each net on each side.
 
 
-def lane_y(y0, length, side, lane):
-    return y0 + length + 0.28 + 0.8 * lane if side == "top" else y0 - 0.28 - 0.8 * lane
+def other(side):
+    return "bottom" if side == "top" else "top"
 
 
-def resistor_row(x0, y0, tags, strings, ends, tie_y, leftward=False, pitch=2.0):
-    """tags: one per position, a string's name or None for a dummy; strings: name -> (cell, first side, first net, last net).
+def resistor_row(x0, y0, tags, strings, tie_y, leftward=False, pitch=2.0):
+    """tags: a string's name or None (a dummy) at each position; strings: name -> (cell, first net, last net).
 
-    The strings start at the left end of the row, or at the right end if leftward.
+    A string starts at the left end of the row, or at the right end if leftward, on the
+    side where its first net already is, else at the top. Returns {net: (lane y, [x])}.
     """
-    ends_found = {}
+    main = boxes_of(strings[next(iter(strings))][0], "PolyRes")[0]
+    lanes, sides, ends = {}, {}, {}
+
+    def lane_y(side, lane):
+        return y0 + main.height() + 0.28 + 0.8 * lane if side == "top" else y0 - 0.28 - 0.8 * lane
+
+    def end_lane(net, side):
+        if net not in sides:
+            sides[net] = side
+            lanes[net] = 3 + sum(1 for each in sides.values() if each == side) - 1
+        if sides[net] != side:
+            raise ValueError(f"{net} would need lanes on both sides of the row")
+        return lane_y(side, lanes[net])
+
     for position, tag in enumerate(tags):
-        cell = strings[tag][0] if tag else strings[next(iter(strings))][0]
-        place(cell, x0 + position * pitch, y0)
-    for tag, (cell, first_side, first_net, last_net) in strings.items():
+        place(strings[tag][0] if tag else strings[next(iter(strings))][0], x0 + position * pitch, y0)
+    for number, (tag, (cell, first_net, last_net)) in enumerate(strings.items()):
         body = boxes_of(cell, "PolyRes")[0]
-        xc = body.center().x
-        length = body.height()
         positions = [position for position, each in enumerate(tags) if each == tag][::-1 if leftward else 1]
-        lane = list(strings).index(tag) + 1
+        first_side = sides.get(first_net, "top")
         for index, position in enumerate(positions):
-            x = x0 + position * pitch + xc
-            inward = first_side if index % 2 == 0 else ("bottom" if first_side == "top" else "top")
-            outward = "bottom" if inward == "top" else "top"
+            x = x0 + position * pitch + body.center().x
+            inward = first_side if index % 2 == 0 else other(first_side)
             last = index == len(positions) - 1
-            for side, net in ((inward, first_net if index == 0 else None), (outward, last_net if last else None)):
-                main_length = boxes_of(strings[next(iter(strings))][0], "PolyRes")[0].height()
-                target = lane_y(y0, main_length, side, ends[net] if net else lane)
-                pin = y0 + length + 0.28 if side == "top" else y0 - 0.28
-                vline("Metal1", x, pin, target)
+            for side, net in ((inward, first_net if index == 0 else None), (other(inward), last_net if last else None)):
+                target = end_lane(net, side) if net else lane_y(side, number + 1)
+                vline("Metal1", x, y0 + body.height() + 0.28 if side == "top" else y0 - 0.28, target)
                 square("Via1", x, target, 0.19)
                 if net:
-                    ends_found.setdefault(net, (target, []))[1].append(x)
-                elif side == outward:
-                    following = x0 + positions[index + 1] * pitch + xc
-                    hline("Metal2", x, following, target)
+                    ends.setdefault(net, (target, []))[1].append(x)
+                elif side != inward:
+                    hline("Metal2", x, x0 + positions[index + 1] * pitch + body.center().x, target)
     # dummies: both pins on VSS through the substrate tie
-    cell = strings[next(iter(strings))][0]
-    body = boxes_of(cell, "PolyRes")[0]
     for position, tag in enumerate(tags):
         if tag is None:
-            x = x0 + position * pitch + body.center().x
-            vline("Metal1", x, y0 - 0.28, y0 + body.height() + 0.28)
-            vline("Metal1", x, tie_y, y0 - 0.28 if tie_y < y0 else y0 + body.height() + 0.28)
-    for net, (y, xs) in ends_found.items():
+            x = x0 + position * pitch + main.center().x
+            top_pin, bottom_pin = y0 + main.height() + 0.28, y0 - 0.28
+            vline("Metal1", x, bottom_pin, top_pin)
+            vline("Metal1", x, tie_y, bottom_pin if tie_y < y0 else top_pin)
+    for net, (y, xs) in ends.items():
         hline("Metal2", min(xs), max(xs), y)
-    return ends_found
+    return ends
 
 
 def interleave(major, minor):
@@ -264,20 +271,18 @@ unit_res = pcell("rppd", **UNIT_RES)
 
 # R_C1 and R_C2 run from VDD at the right to D1 and D2 at the left, next to XCD2 and the MOS row
 rc_tags = [None] + interleave(RC1_UNITS, RC2_UNITS) + [None]
-rc_ends = resistor_row(
-    RC_X, RC_Y, rc_tags,
-    {"A": (unit_res, "top", "VDD", "D1"), "B": (unit_res, "top", "VDD", "D2")},
-    {"VDD": 3, "D1": 4, "D2": 3}, CHANNEL_Y, leftward=True)
+rc_ends = resistor_row(RC_X, RC_Y, rc_tags, {"A": (unit_res, "VDD", "D1"), "B": (unit_res, "VDD", "D2")},
+                       CHANNEL_Y, leftward=True)
 
 # R1, R2 and the fine part of R2
 rp_tags = [None] + interleave(R1_UNITS, R2_UNITS) + ["F", None]
-rp_ends = resistor_row(
-    RP_X, RP_Y, rp_tags,
-    {"A": (unit_res, "top", "EQ1", "E"), "B": (unit_res, "bottom", "E", "R2T"),
-     "F": (pcell("rppd", w="1u", l=R2_FINE_LENGTH, b="0"), "top", "R2T", "T5")},
-    {"EQ1": 3, "R2T": 4, "E": 3, "T5": 4}, BAND_B_TIE_Y)
+rp_ends = resistor_row(RP_X, RP_Y, rp_tags,
+                       {"A": (unit_res, "EQ1", "E"), "B": (unit_res, "E", "R2T"),
+                        "F": (pcell("rppd", w="1u", l=R2_FINE_LENGTH, b="0"), "R2T", "T5")},
+                       BAND_B_TIE_Y)
 
 # Trim segments: one row, neighbours joined in Metal1, the taps on the top links
+TRIM_X = RP_X + 2 * len(rp_tags) + 9
 trim_res = pcell("rppd", **TRIM_RES)
 trim_body = boxes_of(trim_res, "PolyRes")[0]
 trim_units = sum(TRIM_SEGMENTS)
@@ -404,7 +409,7 @@ rect("Metal5", cap_feed_x - 1.55, d2_y - 1.0, cap_feed_x + 0.45, d2_y + 1.0)
 square("TopVia1", cap_feed_x - 1.0, d2_y, 0.42)
 via(cap_feed_x, d2_y, 1, 4)
 
-VSS_DROPS = [4.0, (RP_X + 2 * len(rp_tags) + TRIM_X) / 2]
+VSS_DROPS = [4.0, TRIM_X - 4.5]
 cap_tab_y = XCD2_TOP - XCD2_SIDE / 2
 rect("Metal5", VSS_DROPS[0] - 0.5, cap_tab_y - 0.5, XCD2_X, cap_tab_y + 0.5)
 via(VSS_DROPS[0], cap_tab_y, 3, 4)
