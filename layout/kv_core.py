@@ -101,7 +101,7 @@ def boxes_of(cell, name):
 
 
 def substrate_tie(x1, x2, y):
-    """A row of ptap1 along y from x1 to x2, with its Metal1 from x1 + 0.2 to x2 - 0.2 and y +- 0.25."""
+    """One ptap1 lying along y from x1 to x2; its Metal1 spans y - 0.25 to y + 0.25."""
     length = round(x2 - x1, 2)
     place(pcell("ptap1", w="0.78u", l=f"{length}u"), x2, y - 0.39, db.DTrans.R90)
 
@@ -113,6 +113,9 @@ kit.read(f"{PDK}/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 npn = layout.create_cell("npn13G2")
 npn.copy_tree(kit.cell("npn13G2"))
 
+# The kit's cell has its emitter at the origin in Metal2 and, in Metal1, its collector
+# strip at y = 1.13 and its base strip at y = -1.14. Each row's Metal3 tracks lie at
+# these heights from the emitters.
 TRACK_WIDTH = 0.2
 TRACK = {"C2": 2.8, "C1": 2.0, "CD": 2.0, "EQ1": 0.0, "VSS": 0.0, "E": -2.2, "VB": -2.9}
 
@@ -151,10 +154,12 @@ for column in range(COLUMNS):
                 collector_to_track(x, y, TRACK["CD"])
                 square("Via2", x, y, 0.19)
             else:
+                # ring columns: collector out to the CD line, emitter out to the VSS line
                 square("Via1", x - 0.6, y + 1.13, 0.19)
                 rect("Metal2", x - 2.5, y + 1.03, x - 0.455, y + 1.32)
                 rect("Metal2", x + 0.9, y - 0.3, x + 2.5, y + 0.3)
             continue
+        # base down to VB, collector up to C1 or C2, emitter on EQ1 or down to E
         rect("Metal2", x + 0.455, y - 1.04, x + 0.745, y + TRACK["VB"] - 0.145)
         square("Via2", x + 0.6, y + TRACK["VB"], 0.19)
         if unit == "Q1":
@@ -193,7 +198,7 @@ def trunk(net, x, y_end):
     rows = [row for row in range(1, ROWS - 1) if net in ("C1", "EQ1", "VB") or (row - 1) % 3 == 1]
     ys = [centre(0, row)[1] + TRACK[net] for row in rows]
     for y in ys:
-        via(x, y, 2, 3, pad=0.38)
+        via(x, y, 2, 3)
     vline("Metal4", x, y_end, max(ys), 0.5)
 
 
