@@ -160,8 +160,9 @@ Array
    The 48 by 24 inner grid is cut into 3 by 3 tiles, each with one Q2 unit at
    its centre and eight Q1 units around it, so 16 by 8 tiles hold 128 Q2 and
    1024 Q1 units. Both devices have their centroid at the centre of the array,
-   so a linear gradient in either direction cancels. Every unit is its own npn13G2 instance with its own
-   mismatch draw, and the extracted netlist keeps 1300 npn13G2 lines. Each row
+   so a linear gradient in either direction cancels. Every unit is its own
+   npn13G2 instance with its own mismatch draw, and the extracted netlist keeps
+   1300 npn13G2 lines. Each row
    carries Metal3 tracks for C1, EQ1 and VB, and the rows with Q2 units also
    tracks for C2 and E. A unit reaches its tracks through short Metal2 stubs.
    Metal4 lines cross the array, join each net's tracks and run on down to the
@@ -179,9 +180,8 @@ Substrate ties
    LU.b rule (N+ active within 20 um of a tie), so the array meets that rule by
    construction. Those rings have no contacts, so ptap1 rows under the array
    and along the bottom of the core, 4 um below the MOS row, tie the substrate
-   to VSS. Every VSS piece also joins the ties in metal, because
-   LVS does not accept a device that reaches its net only through the
-   substrate.
+   to VSS. Every VSS piece also joins the ties in metal, because LVS does not
+   accept a device that reaches its net only through the substrate.
 
 Resistors
    R_C1 and R_C2 share one row of 99 units between two dummies, in which every
@@ -206,10 +206,10 @@ Sense nodes
    to the MOS row in Metal4, and XCD2 hangs on D2 through a TopMetal1 tab. The
    extraction adds 44 fF to D1 and 55 fF to D2. Ripple on VDD reaches D1 and D2
    through R_C1 and R_C2, so their difference is set by how well R_C1 C(D1)
-   matches R_C2 C(D2). XCD2 is sized on the extracted layout: at 43.1 um the two
-   time constants agree at tt (about 170 ns), and the MIM's own corners leave about
-   14 ns of difference at ss_cold and ff_hot. With 42 um the extraction read
-   -57.8 dB at ff_hot.
+   matches R_C2 C(D2). XCD2 is sized on the extracted layout: at 43.1 um the
+   two time constants agree at tt (about 170 ns), and the MIM's own corners
+   leave about 14 ns of difference at ss_cold and ff_hot. With 42 um the
+   extraction read -57.8 dB at ff_hot.
 
 ``benches/core_ripple.sp`` measures this on the core alone, the row
 core_ripple_10k of ``signoff/kv_core.toml``. It holds kv_core with kv_trim at
