@@ -5,8 +5,10 @@ SHELL := /bin/bash
 CONFIG := signoff/kakvolt.toml
 BENCHES := trim_span trim_tc psrr loop_core loop_buf leakage idd startup
 PYTHON ?= python3
+# KLayout's Python, with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist test curvature clean
+.PHONY: all netlist layout layout-plot test curvature clean
 
 all: netlist
 	@failed=""; \
@@ -26,7 +28,7 @@ all: netlist
 netlist:
 	$(PYTHON) cells/gen_units.py
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@for config in signoff/*.toml; do \
@@ -36,6 +38,14 @@ test: netlist
 		tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+layout: build/gds/kv_core.gds
+
+build/gds/kv_core.gds: layout/kv_core.py
+	$(KLAYOUT_PYTHON) layout/kv_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_kv_core.py
 
 curvature:
 	$(PYTHON) benches/curvature.py
