@@ -8,7 +8,7 @@ PYTHON ?= python3
 # KLayout's Python, with the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout layout-plot test curvature clean
+.PHONY: all netlist layout layout-plot test curvature crossings clean
 
 all: netlist
 	@failed=""; \
@@ -46,6 +46,12 @@ build/gds/kv_core.gds: layout/kv_core.py
 
 layout-plot: layout
 	$(PYTHON) layout/plot_kv_core.py
+
+# A crossing's miss is written into doc/crossings.rst as a listed miss, so the run's own
+# verdict does not stop the target; a run that leaves no report does.
+crossings: netlist layout
+	-signoff run crossings/kakvolt_crossings.toml
+	$(PYTHON) crossings/report.py
 
 curvature:
 	$(PYTHON) benches/curvature.py
