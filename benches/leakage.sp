@@ -1,4 +1,4 @@
-* leakage: Q1 collector-substrate leakage against the replica current returned into C1
+* leakage: Q1 collector leakage against the replica current returned into C1
 .include cells/kakvolt.spice
 
 vsup sup 0 {vdd}
@@ -12,12 +12,24 @@ x1 vdd 0 vref trim4 trim3 trim2 trim1 trim0 kakvolt
 rload vref 0 240k
 cload vref 0 20p
 
-* One probe unit at the bias of a Q1 unit, its substrate brought out to read the leakage
+* Probe units stand in for a Q1 unit, so that no device inside kv_core is read by name
+* (signoff renumbers the devices of an extracted core). Their nets are the ones the layout
+* labels.
+
+* Q1 unit at its own bias, for Q1's current
 ebase pb 0 x1.vb 0 1
 eemit pe 0 x1.xcore.eq1 0 1
 ecoll pc 0 x1.c1 0 1
+xprobe pc pb pe 0 npn13G2 Nx=1 selft=0
+
+* Q1 unit with V_BE = 0 at Q1's collector-base and collector-substrate voltages
+* Its collector current is the leakage alone: to the substrate and, across the reverse
+* biased collector-base junction, to the base (about 6% of the total at 125 C). R_C1 senses
+* both, so the replica must return both.
+eleak pl 0 x1.c1 0 1
+ebl pbl 0 x1.vb 0 1
 vsub psub 0 0
-xprobe pc pb pe psub npn13G2 Nx=1 selft=0
+xleak pl pbl pbl psub npn13G2 Nx=1 selft=0
 
 * Guesses for 125 C, where this bench runs at every corner, from settled power-ups at
 * ss_cold and ff_hot process.
@@ -28,6 +40,7 @@ xprobe pc pb pe psub npn13G2 Nx=1 selft=0
 + v(x1.xstart.r)={vdd} v(x1.xstart.f)={vdd} v(x1.xstart.y)=0 v(x1.xstart.na)=0 v(x1.xstart.nj)=0 v(x1.xstart.nk)=0
 + v(x1.xstart.pk)=1.2 v(x1.xstart.pb1)={vdd-0.9} v(x1.xbuf.stage1)=0.5 v(x1.xbuf.zero)=0.5 v(x1.c1)=1.3 v(x1.c2)=1.3
 + v(x1.xea.czd)={vdd-0.55} v(x1.xea.cz)=1.2 v(x1.xea.s3)={vdd-0.55} v(x1.xea.s4)={vdd-0.8}
++ v(x1.lk)={vdd-1.15} v(x1.xbias.la)={vdd-0.46} v(x1.xcore.cd)=1.25
 
 .control
 * If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
@@ -47,12 +60,29 @@ if v(x1.xstart.f) < v(vdd) - 0.2
   echo "error: the start-up injector is not off at the operating point"
   quit 1
 end
-let leak = 512 * i(vsub) * 1e9
+* Q1 has 1024 units. Both probes draw their collector current out of an E source, whose
+* current is then negative.
+let q1 = -1024 * i(ecoll) * 1e9
+let leak = -1024 * i(eleak) * 1e9
+let substrate = 1024 * i(vsub) * 1e9
 let replica = @n.x1.xbias.xml1c.nsg13_hv_pmos[ids] * 1e9
+if q1 <= 0
+  echo "error: the probe unit carries no collector current"
+  quit 1
+end
+if substrate <= 0
+  echo "error: the leakage unit shows no substrate current"
+  quit 1
+end
+if leak < substrate
+  echo "error: the leakage unit's collector carries less than its substrate current"
+  quit 1
+end
 let residual = replica - leak
-let q1 = @n.x1.xcore.xmc1.nsg13_hv_nmos[ids] * 1e9
 let share = 100 * residual / q1
+echo "q1_na = $&q1"
 echo "q1_leak_na = $&leak"
+echo "q1_substrate_na = $&substrate"
 echo "replica_na = $&replica"
 echo "residual_na = $&residual"
 echo "residual_pct = $&share"
