@@ -170,24 +170,29 @@ Array
    R2 row.
 
 Dummy ring
-   The 148 ring units have their collectors on CD and base and emitter on
-   VSS, as in the schematic. CD and VSS each run around the ring, in Metal2
-   along its columns and in Metal3 along its top and bottom rows, and CD runs
-   down to XMCL in Metal4.
+   The 148 ring units have their collectors on CD and base and emitter on VB,
+   as in the schematic. Each one sits at V_BE = 0 and at the collector-base
+   voltage of Q1, so it leaks as a Q1 unit does. CD and VB each run around
+   the ring, in Metal2 along its columns and in Metal3 along its top and
+   bottom rows, where VB takes the emitters' own height. The two VB columns
+   also take the VB track of every inner row, and they end at the ring, clear
+   of the substrate ties. CD runs down to XMCL in Metal4.
 
 Substrate ties
    The pSD ring of each npn13G2 cell counts as a substrate tie for the kit's
    LU.b rule (N+ active within 20 um of a tie), so the array meets that rule by
    construction. Those rings have no contacts, so ptap1 rows under the array
    and along the bottom of the core, 4 um below the MOS row, tie the substrate
-   to VSS. Every VSS piece also joins the ties in metal, because LVS does not
-   accept a device that reaches its net only through the substrate.
+   to VSS. The array itself holds no VSS metal, since its only VSS terminal is
+   the npn bulk. Every VSS piece outside it joins the ties in metal, because
+   LVS does not accept a device that reaches its net only through the
+   substrate.
 
 Resistors
    R_C1 and R_C2 share one row of 99 units between two dummies, in which every
    nine units hold one R_C2 unit between four R_C1 units on each side. R1 and
    R2 share a second row, with the seven R2 units spread among the 19 of R1
-   and the fine part of R2 beside them. A string joins its units in row order,
+   and the fine part of R2 (XR2F, 9.3 um) beside them. A string joins its units in row order,
    alternately at the top and the bottom, through Metal2 lanes above and below
    the row. The dummies have both ends on VSS, and the netlist compare drops
    them. The 31 trim units sit in one row with Metal1 links, and T1 to T4 are
@@ -231,11 +236,11 @@ the closed loop to.
    * - lvs
      - 1465 devices and 18 ports match
    * - pex
-     - 3610 fF of wiring capacitance (parasitics "c")
+     - 3706 fF of wiring capacitance (parasitics "c")
    * - area
      - 84916 um2 (335 by 253 um)
    * - core_ripple_10k, extracted
-     - -83.7 dB at tt, -61.1 dB at ss_cold, -61.2 dB at ff_hot
+     - -83.6 dB at tt, -61.1 dB at ss_cold, -61.2 dB at ff_hot
    * - core_ripple_10k, schematic
      - -55.8 dB at tt, -51.8 dB at ss_cold, -65.1 dB at ff_hot
    * - layout fault q2_collector_on_c1
@@ -246,15 +251,58 @@ The schematic figures are from ``signoff sim signoff/kv_core.toml core_ripple
 misses the drawn 44 fF on D1 and reads worse than the extraction.
 
 What the drawn core does to the core loop
-   The array's wiring puts 0.40 pF from EQ1 to VSS and 0.32 pF from C1 to
-   VSS in the extraction. Most of it sits in the units' own metal and stubs,
-   since halving the width of the Metal3 tracks moved both by about 1%. The
-   core loop is very sensitive to both. loop_core at tt gave 71.1 degrees on the
-   schematic and 35.6 degrees with the extracted core (``signoff sim`` on a
-   copy of ``signoff/kakvolt.toml`` that adds kv_core's layout key). Adding
-   only 0.4 pF at EQ1 and 0.33 pF at C1 to the schematic gave 34.9 degrees.
-   The amplifier's compensation has to be revisited before the top level runs
-   the extracted core.
+   The extraction puts the capacitance below on the core's inner nets. Each
+   figure is the sum of the capacitors in ``build/extracted/kv_core.spice``
+   that touch the net, as written by ``signoff extract signoff/kv_core.toml
+   kv_core``. Much of it couples one array net to another rather than to VSS
+   (0.40 pF from C1 to EQ1 and 0.19 pF from C1 to C2), and most sits in the
+   units' own metal and stubs, since halving the width of the Metal3 tracks
+   moved EQ1 and C1 by about 1%. With the ring on VB, VB also carries the
+   ring's wiring, 66 fF of it against CD.
+
+   .. list-table:: Extracted net capacitance in fF
+      :header-rows: 1
+
+      * - Net
+        - to VSS
+        - to VB
+        - total
+      * - EQ1
+        - 392
+        - 308
+        - 1195
+      * - C1
+        - 313
+        - 138
+        - 1049
+      * - C2
+        - 69
+        - 94
+        - 388
+      * - E
+        - 77
+        - 286
+        - 490
+      * - VB
+        - 494
+        -
+        - 1385
+      * - D1
+        - 30
+        - 0
+        - 44
+      * - D2
+        - 40
+        - 0
+        - 55
+
+   The core loop is very sensitive to EQ1 and C1. With the ring still on VSS,
+   where the extraction put 0.40 pF from EQ1 and 0.32 pF from C1 to VSS,
+   loop_core at tt gave 71.1 degrees on the schematic and 35.6 degrees with
+   the extracted core (``signoff sim`` on a copy of ``signoff/kakvolt.toml``
+   that adds kv_core's layout key). Adding only 0.4 pF at EQ1 and 0.33 pF at
+   C1 to the schematic gave 34.9 degrees. The amplifier's compensation has to
+   be revisited before the top level runs the extracted core.
 
 Measured results
 ----------------

@@ -115,9 +115,11 @@ npn.copy_tree(kit.cell("npn13G2"))
 
 # The kit's cell has its emitter at the origin in Metal2 and, in Metal1, its collector
 # strip at y = 1.13 and its base strip at y = -1.14. Each row's Metal3 tracks lie at
-# these heights from the emitters.
+# these heights from the emitters. The ring rows carry CD and, on the emitters' own
+# height, VB.
 TRACK_WIDTH = 0.2
-TRACK = {"C2": 2.8, "C1": 2.0, "CD": 2.0, "EQ1": 0.0, "VSS": 0.0, "E": -2.2, "VB": -2.9}
+TRACK = {"C2": 2.8, "C1": 2.0, "EQ1": 0.0, "E": -2.2, "VB": -2.9}
+RING_TRACK = {"CD": 2.0, "VB": 0.0}
 
 
 def centre(column, row):
@@ -151,10 +153,10 @@ for column in range(COLUMNS):
             # base shorted to the emitter in Metal2
             rect("Metal2", x + 0.455, y - 1.29, x + 0.745, y - 0.6)
             if row in (0, ROWS - 1):
-                collector_to_track(x, y, TRACK["CD"])
-                square("Via2", x, y, 0.19)
+                collector_to_track(x, y, RING_TRACK["CD"])
+                square("Via2", x, y + RING_TRACK["VB"], 0.19)
             else:
-                # ring columns: collector out to the CD line, emitter out to the VSS line
+                # ring columns: collector out to the CD line, emitter out to the VB line
                 square("Via1", x - 0.6, y + 1.13, 0.19)
                 rect("Metal2", x - 2.5, y + 1.03, x - 0.455, y + 1.32)
                 rect("Metal2", x + 0.9, y - 0.3, x + 2.5, y + 0.3)
@@ -174,23 +176,26 @@ ARRAY_RIGHT = COLUMNS * PITCH_X
 for row in range(ROWS):
     y = centre(0, row)[1]
     if row in (0, ROWS - 1):
-        nets = ["CD", "VSS"]
+        heights = RING_TRACK.values()
     else:
-        nets = ["C1", "EQ1", "VB"] + (["C2", "E"] if (row - 1) % 3 == 1 else [])
-    for net in nets:
-        hline("Metal3", 0.2, ARRAY_RIGHT - 0.2, y + TRACK[net], TRACK_WIDTH)
+        heights = [TRACK[net] for net in ["C1", "EQ1", "VB"] + (["C2", "E"] if (row - 1) % 3 == 1 else [])]
+    for height in heights:
+        hline("Metal3", 0.2, ARRAY_RIGHT - 0.2, y + height, TRACK_WIDTH)
 
-# dummy columns: CD and VSS in Metal2 along the ring, joined to the ring rows' tracks
+# Dummy columns: CD and VB in Metal2 along the ring, joined to the ring rows' tracks. The
+# VB lines also take every inner row's VB track, and they stop at the ring, clear of the
+# substrate ties.
 for column in (0, COLUMNS - 1):
     x = centre(column, 0)[0]
     bottom, top_row = centre(column, 0)[1], centre(column, ROWS - 1)[1]
     vline("Metal2", x - 2.3, bottom, top_row + 2.0, 0.4)
-    vline("Metal2", x + 2.3, CHANNEL_Y, top_row, 0.4)
-    via(x + 2.3, CHANNEL_Y, 0, 1, pad=0.4)
+    vline("Metal2", x + 2.3, bottom, top_row, 0.4)
     for row in (0, ROWS - 1):
         y = centre(column, row)[1]
-        square("Via2", x - 2.3, y + TRACK["CD"], 0.19)
-        square("Via2", x + 2.3, y + TRACK["VSS"], 0.19)
+        square("Via2", x - 2.3, y + RING_TRACK["CD"], 0.19)
+        square("Via2", x + 2.3, y + RING_TRACK["VB"], 0.19)
+    for row in range(1, ROWS - 1):
+        square("Via2", x + 2.3, centre(column, row)[1] + TRACK["VB"], 0.19)
 
 
 def trunk(net, x, y_end):
@@ -428,7 +433,7 @@ for net, land in (("CD", cd_land), ("C1", c1_land), ("C2", c2_land)):
     via(land, below[net], 1, 3)
 trunk("C1", c1_land, below["C1"])
 trunk("C2", c2_land, below["C2"])
-cd_track = centre(0, 0)[1] + TRACK["CD"]
+cd_track = centre(0, 0)[1] + RING_TRACK["CD"]
 via(cd_land, cd_track, 2, 3)
 vline("Metal4", cd_land, below["CD"], cd_track, 0.5)
 
@@ -441,7 +446,7 @@ for net, x in (("EQ1", eq1_x), ("E", e_x)):
 vb_x = 150.0
 trunk("VB", vb_x, centre(0, 1)[1] + TRACK["VB"])
 
-# Substrate ties, joined to each other and to the array's ring by Metal4
+# Substrate ties, joined to each other by Metal4
 substrate_tie(1.5, ARRAY_RIGHT - 1.5, CHANNEL_Y)
 substrate_tie(2.0, TRIM_X + 3 * (trim_units + 2) + 1.0, BAND_B_TIE_Y)
 for x in VSS_DROPS:
