@@ -24,7 +24,7 @@ xprobe pc pb pe 0 npn13G2 Nx=1 selft=0
 
 * Q1 unit with V_BE = 0 at Q1's collector-base and collector-substrate voltages
 * Its collector current is the leakage alone: to the substrate and, across the reverse
-* biased collector-base junction, to the base (about 6% of the total at 125 C). R_C1 senses
+* biased collector-base junction, to the base (about 3% of the total at 125 C). R_C1 senses
 * both, so the replica must return both.
 eleak pl 0 x1.c1 0 1
 ebl pbl 0 x1.vb 0 1

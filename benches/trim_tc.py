@@ -29,10 +29,9 @@ REPEAT_TOLERANCE_V = 20e-6
 # The header's reltol=1e-4 lets V_REF settle up to 0.8 mV away from the solution,
 # depending on the starting guess (tt, code 18, 27 and 125 C), which is more than the
 # whole TC budget. These tolerances give the same V_REF to 1 uV from any start.
-# At these tolerances Newton needs more than ngspice's default 100 and 50 iterations on the
-# doubled npn arrays. Where it ran out, gmin and source stepping took over and some sweep points
-# landed on a second solution with VO near 2.1 V (tt, temperature sweep at 30 and 35 C).
-TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-14 itl1=400 itl2=400"
+# With 1024 Q1 units of about 1 nA each, abstol=1e-15 stopped the temperature sweep at tt on
+# 'timestep too small' (trouble in xq1_1 at 15 C).
+TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-14"
 
 # In a true operating point F sits at VDD and the injector is off. A failed one falls back
 # to a short transient that leaves F low, so the gap from VDD to F is checked at every point.

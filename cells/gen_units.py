@@ -33,7 +33,7 @@ BLOCKS = {
         "array": (
             npn_array("Q1", 1024, "C1", "VB", "EQ1")
             + npn_array("Q2", 128, "C2", "VB", "E")
-            + npn_array("QD", 148, "CD", "VB", "VB")
+            + npn_array("QD", 148, "CD", "VSS", "VSS")
         ),
         "loads": string("RC1", 88, "VDD", "D1") + string("RC2", 11, "VDD", "D2"),
         "ptat": string("R1", 19, "EQ1", "E") + string("R2", 7, "E", "R2T"),

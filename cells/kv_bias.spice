@@ -36,15 +36,16 @@ XMF NREF VO CAS CAS sg13_hv_pmos w=2u l=4u ng=1
 * follower current, reference for the start-up
 XMNF NREF NREF VSS VSS sg13_hv_nmos w=4u l=8u ng=1
 
-* Leakage replica mirror, cascoded, 37 units in and 256 and 32 out
-* The unit ratio is exact (148 ring units against 1024 and 128) because the ring units sit at
-* the collector-base and collector-substrate voltages of Q1 and Q2, so they leak as much per unit.
+* Leakage replica mirror, cascoded, 37 units in and 250 and 31 out
+* The outputs are 2.3% short of the unit ratio (148 ring units against 1024 and 128). With their
+* bases on VSS the ring units leak about 5 pA each across the collector-base junction at 125 C,
+* against 3 pA for Q1 and Q2, whose collectors sit only 0.3 V above their bases.
 XML0 LA LA VDD VDD sg13_hv_pmos w=3.7u l=4u ng=1
 XML0C LK LK LA VDD sg13_hv_pmos w=3.7u l=4u ng=1
-XML1 LB1 LA VDD VDD sg13_hv_pmos w=25.6u l=4u ng=4
-XML1C C1 LK LB1 VDD sg13_hv_pmos w=25.6u l=4u ng=4
-XML2 LB2 LA VDD VDD sg13_hv_pmos w=3.2u l=4u ng=1
-XML2C C2 LK LB2 VDD sg13_hv_pmos w=3.2u l=4u ng=1
+XML1 LB1 LA VDD VDD sg13_hv_pmos w=25.0u l=4u ng=4
+XML1C C1 LK LB1 VDD sg13_hv_pmos w=25.0u l=4u ng=4
+XML2 LB2 LA VDD VDD sg13_hv_pmos w=3.1u l=4u ng=1
+XML2C C2 LK LB2 VDD sg13_hv_pmos w=3.1u l=4u ng=1
 
 * R_P, 76 units for about 1 uA
 * begin generated ptat

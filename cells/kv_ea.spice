@@ -41,7 +41,7 @@ XRZD S3 CZD VSS rppd w=0.5u l=96u b=0 m=1
 XCCD CZD VSS cap_cmim w=66u l=66u
 
 * Divider fine part, sets A near 1.196
-XRAF RAT VB VSS rppd w=1u l=16.9u b=0 m=1
+XRAF RAT VB VSS rppd w=1u l=18.1u b=0 m=1
 
 * Estimated wire loads
 XWVO VO VSS cap_cmim w=5.8u l=5.8u
