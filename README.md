@@ -75,6 +75,22 @@ from that run, which writes `doc/curvature.csv` and `doc/curvature.png`).
 A set trim bit shorts its segment of R2, so VREF falls as the code rises. One code step
 is about 1.5 mV.
 
+## Checks
+
+`make test` runs the pytest suite of the project's own measurements and then `signoff
+run` on each configuration in `signoff/`:
+
+| Configuration | What it judges |
+|---|---|
+| `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, and the circuit fault `tests/faults/cc_diode_side.patch` |
+| `signoff/kv_core.toml` | the drawn core: the kit's DRC deck, LVS against `cells/kv_core.spice`, the extraction, the row core_ripple_10k on the core alone, and the layout fault `tests/faults/q2_collector_on_c1.patch` |
+
+One check has no second copy in the project, as an exception to writing our own. The
+kit's KLayout DRC deck, which signoff runs on the drawn core, checks the latch-up tie
+distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), so
+the project writes no rule script of its own for them, since it would only repeat a
+check that signoff makes.
+
 ## Commands
 
     make        # the typical-corner benches and the resulting VREF
