@@ -3,7 +3,7 @@ Kakvolt design notes
 
 Kakvolt is a Brokaw bandgap with a curvature branch and a unity-gain output
 buffer. The error amplifier (EA) holds equal drops of 0.5 V across R_C1 and
-R_C2, so Q2 (64 units) carries eight times the current of Q1 (512 units) and
+R_C2, so Q2 (128 units) carries eight times the current of Q1 (1024 units) and
 the density ratio is 64. The EA output VO feeds the npn bases through the
 divider R_A/R_B, and the buffer copies VO to the VREF pin. Every figure below
 is from the schematic at tt (3.3 V, 27 C) unless another corner is named.
@@ -121,8 +121,14 @@ Start-up
    PMOS to VO), because nodes left to leakage made the operating point
    unsolvable at ss_cold.
 
+   VREF itself stays near 0 V for about the first 20 us of a power-up at
+   ss_cold, because the buffer's bias IBUF is a copy of M6, and HOLD keeps M6
+   off until release. The buffer then starts with the loop, and the row is
+   met (27 us against 50 us). We left it so, since an earlier bias for the
+   buffer would need a second bias path into kv_buf.
+
 Dummy ring cascode
-   XMCL carries only the leakage of the 100 dummy units, so a copy of XMC1
+   XMCL carries only the leakage of the dummy units, so a copy of XMC1
    ran at a far lower VGS and left the ring's collectors at 1.50 V at 125 C.
    A 0.5/10 um device raises its VGS and holds them near the collectors of Q1.
 

@@ -87,7 +87,7 @@ Operating points fell back to a transient
    VDD, and the fallback, where Newton still fails, is a 200 us transient.
 
 Keeper on F cut the injector off in a step
-   A keeper on F, switched by an inverter near VDD - |VT|, snapped F to VDD
+   A keeper on F, switched by an inverter one PMOS threshold below VDD, snapped F to VDD
    while the follower still carried current at ss_cold. VREF stepped out of
    its 1% band at 48 us and the settling time grew from 28 to 50 us. F has no
    keeper.

@@ -13,7 +13,7 @@ parallel with 240 kohm.
            D2 ─┤ (+C_D2)     ├─ D1 ──► EA (two-stage, cascode-compensated) ──► VO ──► BUF ──► VREF
                M_C2          M_C1            │   M6 copies: I_CONST, I_BUF      │ R_A
            C2 ─┤             ├─ C1 ◄── leakage replica (dummy ring, mirrored)  VB ──► bases of Q1, Q2, Q3, Q_P
-               Q2 (64 units) Q1 (512 units)  ▼                                  │ R_B
+               Q2, 128 units Q1, 1024 units  ▼                                  │ R_B
                │             R1         I_CONST ──► Q3 ──R3──┐                 VSS
                └──────┬──────┘                               │
                       E ◄──────────────── curvature current ─┘
