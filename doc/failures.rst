@@ -157,3 +157,30 @@ Core loop margin with the drawn core (open)
    the schematic. The array's capacitance from EQ1 and C1 to VSS (0.40 and
    0.32 pF) accounts for it, and narrower tracks barely reduce it. The fix
    belongs in the amplifier's compensation.
+
+An internal rail did not lift ss_cold (open)
+   We fed the core, the amplifier and the bias from a 2.34 V rail, a 60/2 um
+   PMOS pass device in a small loop referred to VO through a 10 kHz low-pass
+   (78 degrees of margin at 1.2 MHz). At tt psrr_10k rose from 39.6 to
+   55.5 dB, but at ss_cold it read 23.4 dB, worse than without the rail
+   (32.2 dB), and 25.4 dB already at DC. With the rail replaced by a quiet
+   source in a bench copy, VO still moved by 0.11 V per volt of VDD at
+   ss_cold. Most of it enters through CAS: XRF feeds the CAS follower from
+   VDD, at 2.7 V and -40 C its current no longer covers the follower and its
+   shunt, CAS follows VDD at -23 dB, and VO moves 1.6 times CAS. Feeding XRF
+   from the quiet source gained 10 dB, and the start-up on a quiet supply
+   another 3 dB. The rail also made Newton fail at 125 C and at -40 C, even
+   from the settled node voltages, so every operating point there became a
+   transient of minutes, and it left pm_core at 54.3 degrees at ss_cold. The
+   rail stays out of the design. The CAS follower needs a supply-independent
+   current before a rail can help (all runs ``signoff sim`` of psrr, loop_core
+   and loop_rail at the corner named, on the schematic).
+
+Newton failed at 125 C from the settled solution
+   With the rail, the operating point at 125 C failed Newton, gmin stepping
+   and source stepping even when every node of the circuit was given its
+   settled voltage from a power-up as a nodeset, while the same circuit
+   solved at once at 27 C and a dc sweep of the temperature from 27 to 125 C
+   converged at every step. The guesses are therefore not what fails. Every
+   bench now stops after its own minutes, so a lost operating point fails
+   within minutes and is reported.
