@@ -30,11 +30,17 @@ ROUNDS = 6
 # Q2's 8.8 uA over 128 units at 27 C; the residue moves only with the log of it
 Q2_UNIT_A = 8.8e-6 / 128
 
-# Divider: R_A is five 20 um units plus XRAF, R_B thirty units, all 1 um wide
-RA_UNITS_UM = 5 * 20.0
+# Divider: R_A is 20 um units plus XRAF, R_B thirty units, all 1 um wide
+RA_UNIT_UM = 20.0
 RB_UM = 30 * 20.0
+RA_UNIT = re.compile(r"^(XRA_(\d+) (\S+) (\S+) .*)$", re.M)
 R2F = re.compile(r"^(XR2F .* l=)([0-9.]+)u", re.M)
 RAF = re.compile(r"^(XRAF .* l=)([0-9.]+)u", re.M)
+# R2 is seven 20 um units plus XR2F above the trim segments. V(E) across R2 is about
+# 0.4 of VB and so of V_REF, and a change of R2 moves V_REF by that share of its relative change.
+R2_UNITS_UM = 7 * 20.0
+VE_SHARE = 0.4
+R2_STEP_UM = 10.0
 
 
 class CurvatureError(Exception):
@@ -44,7 +50,7 @@ class CurvatureError(Exception):
 # Runs
 
 def trim_tc(project):
-    """Trim code, V_REF at the code, and V_REF over temperature from one trim_tc run at tt."""
+    """Figures, V_REF at mid code, and V_REF over temperature from one trim_tc run at tt."""
     result = subprocess.run(
         ["signoff", "sim", "signoff/kakvolt.toml", "trim_tc", "--corner", "tt", "--samples", "0"],
         cwd=project, capture_output=True, text=True,
@@ -65,7 +71,21 @@ def trim_tc(project):
         rows = list(csv.DictReader(table))
     temps = np.array([float(row["temp_c"]) for row in rows])
     vref = np.array([float(row["vref_v"]) for row in rows])
+    figures["vref_mid_v"] = mid_code_vref(project / RUN / "code_up.txt")
     return figures, temps, vref
+
+
+def mid_code_vref(path):
+    """V_REF at mid code, the first point of the code sweep's upper half."""
+    try:
+        lines = pathlib.Path(path).read_text().split("\n")
+        names = lines[0].split()
+        values = [float(word) for word in lines[1].split()]
+        if values[names.index("v-sweep")] != MID_CODE:
+            raise ValueError(f"the sweep starts at code {values[0]:g}")
+        return values[names.index("vref")]
+    except (OSError, ValueError, IndexError) as error:
+        raise CurvatureError(f"{path}: no V_REF at mid code ({error})") from None
 
 
 def slope_at(temps, vref, temp):
@@ -103,12 +123,31 @@ def make_copy():
         subprocess.run(["patch", "-p1", "-s"], stdin=patch, cwd=COPY, check=True)
 
 
+def drop_ra_unit(path):
+    """Take the last 20 um unit out of R_A's string, so that its fine part can grow again."""
+    text = path.read_text()
+    units = RA_UNIT.findall(text)
+    if len(units) < 2:
+        raise CurvatureError(f"{path.name}: R_A has {len(units)} units left, too few to drop one")
+    last, before = units[-1], units[-2]
+    text = text.replace(last[0] + "\n", "", 1)
+    text = re.sub(rf"\b{re.escape(before[3])}\b", "RAT", text)
+    path.write_text(text)
+    return len(units) - 1
+
+
 def centre_copy():
-    """Re-centre the copy with R2 for zero slope at mid range and with A for mid code."""
+    """Re-centre the copy: R2 for zero slope at mid range at mid code, A for 1.2 V at mid code.
+
+    The slope is read at mid code, from a copy whose V_REF at mid code is 1.2 V, so that the
+    trim does not move R2 under the search. R2's fine part follows a secant on the slope and
+    A follows V_REF at mid code, which scales with it.
+    """
     core = COPY / "cells" / "kv_core.spice"
     divider = COPY / "cells" / "kv_ea.spice"
     r2f = read_length(core, R2F)
     raf = read_length(divider, RAF)
+    ra_units = len(RA_UNIT.findall(divider.read_text()))
     history = []
     for _ in range(ROUNDS):
         set_length(core, R2F, r2f)
@@ -116,26 +155,29 @@ def centre_copy():
         figures, temps, vref = trim_tc(COPY)
         slope = slope_at(temps, vref, MID_RANGE_C)
         history.append((r2f, slope))
-        print(f"R3 open, XR2F {r2f:.3f} um, XRAF {raf:.3f} um: code {figures['trim_code']:.0f}, "
+        print(f"R3 open, XR2F {r2f:.3f} um, R_A {ra_units} units and XRAF {raf:.3f} um: "
+              f"code {figures['trim_code']:.0f}, {figures['vref_mid_v']:.5f} V at mid code, "
               f"slope {slope * 1e6:.2f} uV/C, {figures['tc_ppm']:.2f} ppm/C")
         if abs(slope) < SLOPE_TOLERANCE and figures["trim_code"] == MID_CODE:
-            return figures, temps, vref, r2f, raf
+            return figures, temps, vref, r2f, raf, ra_units
 
-        # R2 for the slope: secant once two points exist, else a 2 um step
+        # R2 for the slope: secant once two points exist, else a step of 10 um
         if len(history) >= 2 and history[-1][1] != history[-2][1]:
             (r_a, s_a), (r_b, s_b) = history[-2], history[-1]
             r2f = r_b - s_b * (r_b - r_a) / (s_b - s_a)
         else:
-            r2f = r2f + 2.0
+            r2f = r2f + R2_STEP_UM
         if r2f <= 0.5:
             raise CurvatureError("the slope would need R2's fine part below 0.5 um; add an R2 unit to the copy")
 
-        # A for the value at mid code: VREF falls one LSB per code step
-        vref_mid = figures["vref_trim_v"] + (figures["trim_code"] - MID_CODE) * LSB_V
-        gain = 1 + (RA_UNITS_UM + raf) / RB_UM
-        raf = (gain * TARGET_V / vref_mid - 1) * RB_UM - RA_UNITS_UM
-        if raf <= 0.5:
-            raise CurvatureError("the value would need XRAF below 0.5 um; take an R_A unit out of the copy")
+        # A for 1.2 V at mid code, with R2's new share of V_REF
+        r2_total = R2_UNITS_UM + history[-1][0]
+        vref_mid = figures["vref_mid_v"] * (1 + VE_SHARE * (r2f - history[-1][0]) / r2_total)
+        gain = 1 + (ra_units * RA_UNIT_UM + raf) / RB_UM
+        raf = (gain * TARGET_V / vref_mid - 1) * RB_UM - ra_units * RA_UNIT_UM
+        while raf <= 0.5:
+            ra_units = drop_ra_unit(divider)
+            raf += RA_UNIT_UM
     raise CurvatureError(f"the R3-open copy did not centre in {ROUNDS} rounds")
 
 
@@ -145,7 +187,7 @@ def main():
     try:
         with_r3, temps, vref_with = trim_tc(ROOT)
         make_copy()
-        without_r3, temps_open, vref_without, r2f, raf = centre_copy()
+        without_r3, temps_open, vref_without, r2f, raf, ra_units = centre_copy()
         card = read_card(CARD.read_text(errors="replace"))
     except (CurvatureError, OSError, ValueError) as error:
         sys.exit(f"curvature: {error}")
@@ -154,13 +196,13 @@ def main():
 
     box_with = (vref_with.max() - vref_with.min()) * 1e3
     box_without = (vref_without.max() - vref_without.min()) * 1e3
-    gain = 1 + (RA_UNITS_UM + raf) / RB_UM
+    gain = 1 + (ra_units * RA_UNIT_UM + raf) / RB_UM
     predicted = first_order_residue(temps, Q2_UNIT_A, card, gain=gain, mid_c=MID_RANGE_C) * 1e3
 
     table = ROOT / "doc" / "curvature.csv"
     with open(table, "w") as out:
         out.write("# made by benches/curvature.py (make curvature), schematic, tt, after trim at 27 C\n")
-        out.write(f"# R3-open copy re-centred with XR2F {r2f:.3f} um and XRAF {raf:.3f} um\n")
+        out.write(f"# R3-open copy re-centred with XR2F {r2f:.3f} um, R_A {ra_units} units and XRAF {raf:.3f} um\n")
         out.write(f"# box: {box_with:.3f} mV with the branch, {box_without:.3f} mV with R3 open; "
                   f"{predicted:.3f} mV from the card's V_BE(T) (IS, EA, XIS, NF, TNF)\n")
         out.write("temp_c,vref_corrected_v,vref_r3_open_v\n")

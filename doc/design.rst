@@ -134,13 +134,18 @@ Dummy ring cascode
 
 Curvature run
    ``make curvature`` runs trim_tc at tt on the schematic and again on a copy
-   with R3 left open (``benches/r3_open.patch``). With the branch the trimmed
-   box TC is 6.7 ppm/C; with R3 open it is 134.3 ppm/C (``doc/curvature.csv``
-   and ``doc/curvature.png``, both written by that run). Opening R3 removes
-   both the curvature term and the share of PTAT current that the branch
-   feeds into E, so the open case also loses its first-order balance; the
-   figure shows the whole contribution of the branch, not its curvature term
-   alone.
+   with R3 left open (``benches/r3_open.patch``). Opening R3 also takes away
+   the PTAT share that the branch feeds into E, so the copy is first
+   re-centred as a first-order reference would be: R2 for zero slope at mid
+   range (42.5 C) and A for 1.2 V at mid code, and then trimmed as the product
+   is. It took R2's fine part from 8.95 to 25.40 um and R_A from five units and
+   18.10 um to four units and 10.28 um. After trim the box over -40 to 125 C
+   is 0.64 mV (3.25 ppm/C) with the branch and 1.69 mV (8.54 ppm/C) with R3
+   open. The V_BE(T) law of the kit's npn13G2 card (IS, EA, XIS, NF, TNF) with
+   a PTAT current and the copy's A gives a residue of 3.44 mV, twice what the
+   copy shows. The figures are from that run, which writes ``doc/curvature.csv``
+   and ``doc/curvature.png``. Both curves turn up above 110 C, where the
+   collector leakage that the replica does not return adds.
 
 Layout
 ------

@@ -57,9 +57,10 @@ ends at each corner; mismatch rows use 30 fixed-seed samples at tt.
 | Leakage replica residual at 125 C (own row) | within 0.05 % | -0.020 | -0.027 | -0.013 | met |
 | Model against transistors | at most 0.5 mV | | | | not built, pending |
 
-`make curvature` shows what the curvature branch does: after trim at tt the box TC is
-6.7 ppm/C with the branch and 134.3 ppm/C on a copy with R3 left open (schematic, both
-from that run, which writes `doc/curvature.csv` and `doc/curvature.png`).
+`make curvature` shows what the curvature branch does: after trim at tt the box over -40
+to 125 C is 0.64 mV (3.25 ppm/C) with the branch and 1.69 mV (8.54 ppm/C) on a copy with R3
+left open and re-centred for zero slope at mid range (schematic, both from that run, which
+writes `doc/curvature.csv` and `doc/curvature.png`).
 
 ![VREF after trim at tt, with the curvature branch and with R3 open](doc/curvature.png)
 
@@ -100,7 +101,7 @@ check that signoff makes.
 again on a copy with R3 left open, and writes `doc/curvature.png`.
 
 The project needs ngspice 45 with the kit's OSDI models under `$PDK_ROOT/ihp-sg13g2`,
-Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on this
+Python 3 with numpy, pytest and matplotlib (`make curvature` and the layout plot), and `signoff`, the sign-off command installed on this
 machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, where
 each open row gives its figure and reason.
