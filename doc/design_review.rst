@@ -106,3 +106,125 @@ Second review
        ss_cold still misses, because a second path through kv_bias adds there,
        and stands in the pending list.
      - ``psrr`` at every corner, own row psrr_vo_10k at VO.
+
+Review of the first circuit
+---------------------------
+
+The first complete circuit was reviewed at tt, ss_cold and ff_hot on the
+schematic, and at crossings of its own. These findings are numbered T1 to T8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The core loop gain at 10 kHz is about 40 dB at every corner, so the
+       path itself rejected little. After the arrays were doubled psrr_10k
+       reads 39.6, 32.2 and 42.8 dB at tt, ss_cold and ff_hot, and near
+       200 kHz the ripple reaches VREF amplified (-3.1 dB at ss_cold). The
+       XCCD copy is a cancellation whose optimum is within 2 um.
+     - Blocks psrr_10k, psrr_vo_10k and sense_ripple_10k.
+     - Open. An internal 2.34 V rail for the core, amplifier and bias (PMOS
+       pass device referred to VO) gave 55.5 dB at tt but 23.4 dB at
+       ss_cold. With the rail held by a quiet source, VO still moved by
+       0.11 V per volt of VDD at ss_cold, mostly through CAS: XRF starves the
+       CAS follower at 2.7 V and -40 C, and VO moves 1.6 times CAS. Feeding
+       the follower from a copy of the bias (XRF only as a start current)
+       gave 48.1, 33.3 and 44.6 dB but raised the peak near 200 kHz to
+       -22.6 dB at tt. At ss_cold the rejection is 24 dB below tt at every
+       frequency and falls with the loop gain from 100 Hz, so a second
+       supply path is still to be found. Neither change is in the design,
+       and failures.rst records both.
+     - ``psrr`` at every corner, writing its curve from 10 Hz to 10 MHz;
+       the three rows stand in the pending list with these figures.
+   * - T2
+     - vref_sigma read 4.08 mV over 30 samples against 4 mV with 64 and 512
+       units, mostly from the npn area draws of Q2.
+     - Blocks vref_sigma.
+     - Q2 and Q1 doubled to 128 and 1024 units, Q3 and QP with them, R2
+       re-centred for zero slope at mid code, and the dummy ring and the
+       replica mirror re-sized for the doubled leakage.
+     - ``trim_span`` with 30 samples at tt: sigma 1.54 mV, and 1.70 mV with
+       ``--seed 2``. ``trim_tc`` at tt picks code 16 (mid code), so its
+       sweep at mid code shows the slope before any trim.
+       ``leakage`` at 125 C on every corner.
+   * - T3
+     - At tt the picked code was 18 and the 30 samples spread from code 13 to
+       26, and at ss_cold the nominal code was 22, so a sample beyond about
+       1.3 sigma could not reach 1.2 V.
+     - Threatens vref_trimmed under mismatch at the process extremes.
+     - With the doubled arrays tt picks code 16 and sigma is 1.70 mV. The
+       HBT corners move VREF by about +9 and -7 mV, which the trim removes
+       as PTAT, so 9 mV plus 4 sigma (15.8 mV) fits in the 21.8 mV below mid
+       code and 23.4 mV above it. At the seven crossings without mismatch the
+       trim picks codes 9 (ff with slow passives) to 25 (ss with fast
+       passives), and every one lands within 1.1994 to 1.2001 V. Code 25
+       leaves 8.7 mV below it, 5.1 sigma. What carries MOS skew into the
+       untrimmed VREF has not been traced yet.
+     - ``trim_tc`` at every corner (rows vref_trimmed and tc_mismatch), and
+       ``signoff sim crossings/kakvolt_crossings.toml trim_tc`` at the seven
+       crossings. The 30-sample rows at ss_cold and ff_hot of ``make
+       crossings`` have not been run.
+   * - T4
+     - ``make curvature`` compared the design with a copy whose R3 was open but
+       not re-centred, so the copy showed a 134 ppm/C slope rather than the
+       parabolic residue of a first-order reference.
+     - Misleads the design notes, no row.
+     - The copy is re-centred at mid code with R2 for zero slope at 42.5 C
+       and with A (dropping R_A units where its fine part runs out), then
+       trimmed as the product is. Its residue is 1.69 mV (8.54 ppm/C) against
+       0.64 mV (3.25 ppm/C) with the branch. The card's V_BE(T) law (IS, EA,
+       XIS, NF, TNF) with a PTAT current gives 3.44 mV, twice the copy's, and
+       the difference is not yet explained.
+     - ``make curvature`` on the schematic at tt, which writes
+       ``doc/curvature.csv`` and ``doc/curvature.png``; the tests of its sweep
+       reader and divider edit.
+   * - T5
+     - The DC and AC benches start from node guesses taken at three corners.
+       At ss with 2.7 V and 125 C loop_buf found no operating point and ran
+       for 30 minutes.
+     - A crossing can stall a run without a verdict.
+     - Open in part. Every bench now stops after its own minutes (10 for the
+       DC and AC benches, 15 for startup, 20 for trim_tc) with signoff's
+       time-out message. Guesses that follow the supply and temperature did
+       not help: with an internal rail the operating point at 125 C failed
+       even from every node's settled voltage, while the same circuit solved
+       at 27 C and along a dc sweep of the temperature. ngspice's transient
+       operating point with its supply ramp on finds a point within a minute
+       but corrupts the ac analysis that follows (psrr read -18 dB at
+       ss_cold), so it stays off. At the seven crossings 5 of 21 ac runs
+       found no operating point within 10 minutes (psrr at ss_hot_lv and
+       sf_cold_lv, loop_core at fs_hot_lv, loop_buf at ss_cold_hv and
+       ss_hot_lv).
+     - ``signoff sim crossings/kakvolt_crossings.toml`` with psrr,
+       loop_core, loop_buf, trim_tc and startup at the seven crossings.
+   * - T6
+     - The pending list planned a rule script for LU.b and the wide-metal
+       spacing rules, which the kit's KLayout deck already checks when
+       signoff runs it on the drawn core.
+     - A second checker of a check that signoff makes.
+     - The key is gone, and the README's checks section states the exception
+       and its reason.
+     - ``signoff run signoff/kv_core.toml`` (drc).
+   * - T7
+     - At ss_cold VREF stays near 0 V for about 20 us after the supply
+       reaches 2.7 V, because the buffer's bias is a copy of M6, which HOLD
+       keeps off.
+     - None, startup_time is met (27 us against 50).
+     - No change. The design notes explain the delay under Start-up.
+     - ``startup`` at every corner.
+   * - T8
+     - On a clean clone ``make`` stopped after psrr, because ``signoff sim``
+       exits 1 when a row misses, so loop_core, loop_buf, idd and startup
+       never ran, and ``make curvature`` needed matplotlib, which nothing
+       installed.
+     - The main job hid most of the typical corner.
+     - ``make`` runs every tt bench, prints VREF and the table with each miss
+       marked, and fails only when a bench gives no figure. The README's
+       set-up and ``.ci/run`` install matplotlib.
+     - ``make`` on a clean clone.

@@ -184,3 +184,13 @@ Newton failed at 125 C from the settled solution
    converged at every step. The guesses are therefore not what fails. Every
    bench now stops after its own minutes, so a lost operating point fails
    within minutes and is reported.
+
+A bias copy for the CAS follower raised a peak at 200 kHz (open)
+   Feeding the CAS follower from a PMOS copy of the bias unit on PBIAS, with
+   XRF four times longer as a start current only, took psrr_10k to 48.1,
+   33.3 and 44.6 dB at tt, ss_cold and ff_hot (from 39.6, 32.2 and 42.8 dB),
+   but CAS, now fed from a current source, let the ripple near 200 kHz reach
+   VREF amplified 13 times (-22.6 dB at tt). 2 pF from CAS to VSS brought that
+   to -7.0 dB. ss_cold hardly moved, so the path that limits it there is
+   still another one, and the change is not in the design (``signoff sim
+   psrr`` at each corner on a copy).
