@@ -130,16 +130,15 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        XCCD copy is a cancellation whose optimum is within 2 um.
      - Blocks psrr_10k, psrr_vo_10k and sense_ripple_10k.
      - Open. An internal 2.34 V rail for the core, amplifier and bias (PMOS
-       pass device referred to VO) gave 55.5 dB at tt but 23.4 dB at
-       ss_cold. With the rail held by a quiet source, VO still moved by
-       0.11 V per volt of VDD at ss_cold, mostly through CAS: XRF starves the
-       CAS follower at 2.7 V and -40 C, and VO moves 1.6 times CAS. Feeding
-       the follower from a copy of the bias (XRF only as a start current)
-       gave 48.1, 33.3 and 44.6 dB but raised the peak near 200 kHz to
-       -22.6 dB at tt. At ss_cold the rejection is 24 dB below tt at every
-       frequency and falls with the loop gain from 100 Hz, so a second
-       supply path is still to be found. Neither change is in the design,
-       and failures.rst records both.
+       pass device referred to VO) gave 55.5 dB at tt. At ss_cold it found
+       an operating point only with the fallback's supply ramp on, which is
+       known to corrupt the ac analysis, and read 23.4 dB there, so the rail
+       is not confirmed and stays out. Feeding the CAS follower from a copy
+       of the bias (XRF only as a start current) gave 48.1, 33.3 and 44.6 dB
+       but raised the peak near 200 kHz to -22.6 dB at tt. At ss_cold the
+       rejection is 24 dB below tt at every frequency and falls with the loop
+       gain from 100 Hz, so the supply path that limits it is still to be
+       found. failures.rst records both attempts.
      - ``psrr`` at every corner, writing its curve from 10 Hz to 10 MHz;
        the three rows stand in the pending list with these figures.
    * - T2

@@ -161,20 +161,18 @@ Core loop margin with the drawn core (open)
 An internal rail did not lift ss_cold (open)
    We fed the core, the amplifier and the bias from a 2.34 V rail, a 60/2 um
    PMOS pass device in a small loop referred to VO through a 10 kHz low-pass
-   (78 degrees of margin at 1.2 MHz). At tt psrr_10k rose from 39.6 to
-   55.5 dB, but at ss_cold it read 23.4 dB, worse than without the rail
-   (32.2 dB), and 25.4 dB already at DC. With the rail replaced by a quiet
-   source in a bench copy, VO still moved by 0.11 V per volt of VDD at
-   ss_cold. Most of it enters through CAS: XRF feeds the CAS follower from
-   VDD, at 2.7 V and -40 C its current no longer covers the follower and its
-   shunt, CAS follows VDD at -23 dB, and VO moves 1.6 times CAS. Feeding XRF
-   from the quiet source gained 10 dB, and the start-up on a quiet supply
-   another 3 dB. The rail also made Newton fail at 125 C and at -40 C, even
-   from the settled node voltages, so every operating point there became a
-   transient of minutes, and it left pm_core at 54.3 degrees at ss_cold. The
-   rail stays out of the design. The CAS follower needs a supply-independent
-   current before a rail can help (all runs ``signoff sim`` of psrr, loop_core
-   and loop_rail at the corner named, on the schematic).
+   (78 degrees of margin at 1.2 MHz at tt). At tt psrr_10k rose from 39.6 to
+   55.5 dB. At ss_cold no operating point was found within 30 minutes by the
+   usual fallback, and with the fallback's supply ramp on it read 23.4 dB,
+   worse than without the rail (32.2 dB). That ramp corrupts the ac analysis
+   on the design without the rail (psrr read -18 dB at ss_cold), so the
+   ss_cold figures of the rail are not confirmed. In those runs, with the rail
+   replaced by a quiet source, VO still moved by 0.11 V per volt of VDD, and
+   feeding XRF, the CAS follower's resistor, from the quiet source removed
+   10 dB of it. The rail also made Newton fail at 125 C and at -40 C even from
+   the settled node voltages, and left pm_core at 54.3 degrees at ss_cold
+   (same ramp). The rail stays out of the design (all runs ``signoff sim`` of
+   psrr, loop_core and loop_rail at the corner named, on the schematic).
 
 Newton failed at 125 C from the settled solution
    With the rail, the operating point at 125 C failed Newton, gmin stepping
