@@ -156,7 +156,13 @@ Core loop margin with the drawn core (open)
    loop_core at tt gave 35.6 degrees with the extracted core against 71.1 on
    the schematic. The array's capacitance from EQ1 and C1 to VSS (0.40 and
    0.32 pF) accounts for it, and narrower tracks barely reduce it. The fix
-   belongs in the amplifier's compensation.
+   belongs in the amplifier's compensation. After the arrays were doubled the
+   extracted core gave 37.4 degrees at tt. XRZ at 12 kohm alone gave 48.1
+   degrees, and with XCC at 80 um a side as well (the diode-side copy scaled
+   to match) 95.1 degrees, at a cost of 2.4 dB of psrr_10k at tt. At ss_cold
+   and ff_hot these runs found no operating point within the time we had, so
+   the change waits for them (``signoff sim loop_core`` and ``psrr`` on a
+   copy with kv_core's layout key).
 
 An internal rail did not lift ss_cold (open)
    We fed the core, the amplifier and the bias from a 2.34 V rail, a 60/2 um
@@ -192,3 +198,12 @@ A bias copy for the CAS follower raised a peak at 200 kHz (open)
    to -7.0 dB. ss_cold hardly moved, so the path that limits it there is
    still another one, and the change is not in the design (``signoff sim
    psrr`` at each corner on a copy).
+
+loop_buf lost its operating point at ss_cold
+   With every bench bound to its minutes, loop_buf at ss_cold failed Newton,
+   gmin and source stepping and was still in the transient fallback after 20
+   minutes, while psrr, wired as the top level with the shared guesses,
+   solved there in 86 s. loop_buf now wraps the same wiring in a subcircuit
+   with the probe inside and takes benches/operating_point.inc, and at
+   ss_cold it solves by gmin stepping in under two minutes with the same
+   margins (76.4, 80.9 and 71.5 degrees at tt, ss_cold and ff_hot).
