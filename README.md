@@ -30,31 +30,32 @@ and `doc/failures.rst` the failures met on the way.
 
 ## Results
 
-Every figure below is from the schematic (transistors, with estimated wire loads; no
-layout is drawn yet), from one whole run of `signoff run signoff/kakvolt.toml` on this
-circuit. Start-up rows give the worst of both ramps (1 us and 1 ms) and both temperature
-ends at each corner; mismatch rows use 30 fixed-seed samples at tt.
+Every figure below is from the schematic (transistors, with estimated wire loads), from one
+whole run of `.ci/run` on a clean clone of this circuit. kv_core is drawn, extracted and
+signed off on its own (see Checks), but the top-level rows still simulate its schematic.
+Start-up rows give the worst of both ramps (1 us and 1 ms) and both temperature ends at
+each corner; mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| TC after trim (tc_typical, tc_corners) | at most 15 (tt), 25 ppm/C | 6.69 | 4.42 | 9.01 | met, schematic |
-| TC after trim, stretch | at most 8 ppm/C | 6.69 | | | met, schematic |
-| TC after trim, worst of 30 mismatch samples | at most 40 ppm/C | 12.85 | | | met |
-| V_REF at the picked code, 27 C | 1.199 to 1.201 V | 1.1996 | 1.1998 | 1.1992 | met |
-| Untrimmed V_REF at mid code | 1.19 to 1.21 V | 1.2025 | | | met |
-| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 4.08 | | | missed, pending |
-| Trim span above mid code | at least 20 mV | 23.45 | | | met |
-| Trim span below mid code | at least 20 mV | 21.82 | | | met |
-| PSRR at 10 kHz at VREF | at least 45 dB | 46.37 | 38.26 | 46.16 | missed at ss_cold, pending |
-| PSRR at 10 kHz at VO (own row) | at least 45 dB | 46.22 | 38.18 | 45.94 | missed at ss_cold, pending |
-| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -45.5 | -43.9 | -46.3 | missed, pending |
-| Supply current less the load | at most 50 uA | 37.2 | | | met |
-| Start-up time to 1% | at most 50 us | 17.7 | 27.2 | 19.2 | met |
-| Settled V_REF after power-up | 1.17 to 1.23 V | 1.2016 to 1.2027 | 1.2057 to 1.2109 | 1.1980 to 1.1993 | met |
-| Highest npn13G2 collector voltage | at most 1.5 V | 1.372 | 1.242 | 1.456 | met |
-| Phase margin, core loop | at least 55 deg | 80.7 | 85.9 | 68.1 | met |
-| Phase margin, buffer loop | at least 55 deg | 76.7 | 81.1 | 71.7 | met |
-| Leakage replica residual at 125 C (own row) | within 0.05 % | -0.020 | -0.027 | -0.013 | met |
+| TC after trim (tc_typical, tc_corners) | at most 15 (tt), 25 ppm/C | 3.25 | 4.36 | 4.13 | met, schematic |
+| TC after trim, stretch | at most 8 ppm/C | 3.25 | | | met, schematic |
+| TC after trim, worst of 30 mismatch samples | at most 40 ppm/C | 17.84 | | | met, schematic |
+| V_REF at the picked code, 27 C | 1.199 to 1.201 V | 1.19995 | 1.20002 | 1.19997 | met |
+| Untrimmed V_REF at mid code | 1.19 to 1.21 V | 1.19995 | | | met |
+| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 1.54 | | | met |
+| Trim span above mid code | at least 20 mV | 23.38 | | | met |
+| Trim span below mid code | at least 20 mV | 21.76 | | | met |
+| PSRR at 10 kHz at VREF | at least 45 dB | 39.55 | 32.19 | 42.80 | missed, pending |
+| PSRR at 10 kHz at VO (own row) | at least 45 dB | 39.52 | 32.15 | 42.65 | missed, pending |
+| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -45.9 | -45.0 | -46.7 | missed, pending |
+| Supply current less the load | at most 50 uA | 37.3 | | | met |
+| Start-up time to 1% | at most 50 us | 26.0 | 29.8 | 18.8 | met |
+| Settled V_REF after power-up | 1.17 to 1.23 V | 1.1991 to 1.1997 | 1.2027 to 1.2078 | 1.1951 to 1.1970 | met |
+| Highest npn13G2 collector voltage | at most 1.5 V | 1.362 | 1.231 | 1.480 | met |
+| Phase margin, core loop | at least 55 deg | 71.6 | 83.0 | 67.0 | met |
+| Phase margin, buffer loop | at least 55 deg | 76.4 | 80.9 | 71.5 | met |
+| Leakage replica residual at 125 C (own row) | within 0.05 % | -0.013 | 0.002 | -0.015 | met |
 | Model against transistors | at most 0.5 mV | | | | not built, pending |
 
 `make curvature` shows what the curvature branch does: after trim at tt the box over -40
@@ -91,6 +92,12 @@ kit's KLayout DRC deck, which signoff runs on the drawn core, checks the latch-u
 distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), so
 the project writes no rule script of its own for them, since it would only repeat a
 check that signoff makes.
+
+`.ci/run` on a clean clone took 15 minutes on this machine's 8 cores, with the arrays
+doubled and the core still simulated from its schematic. Of the 83 core-minutes that the
+benches of `signoff/kakvolt.toml` took, trim_tc used 61% (30 mismatch samples at tt),
+startup 16%, trim_span 8%, psrr 5%, loop_core and loop_buf 4% each, leakage 2% and idd
+under 1%.
 
 ## Commands
 
