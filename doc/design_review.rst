@@ -138,7 +138,7 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        but raised the peak near 200 kHz to -22.6 dB at tt. At ss_cold the
        rejection is 24 dB below tt at every frequency and falls with the loop
        gain from 100 Hz, so the supply path that limits it is still to be
-       found. failures.rst records both attempts.
+       found. The design failures notes record both attempts.
      - ``psrr`` at every corner, writing its curve from 10 Hz to 10 MHz;
        the three rows stand in the pending list with these figures.
    * - T2
