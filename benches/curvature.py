@@ -13,6 +13,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from kakvolt.spice import read_wrdata  # noqa: E402
 from kakvolt.vbe import first_order_residue, read_card  # noqa: E402
 
 COPY = ROOT / "build" / "curvature" / "r3_open"
@@ -22,7 +23,6 @@ CARD = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod
 
 TARGET_V = 1.2
 MID_CODE = 16
-LSB_V = 1.5e-3
 MID_RANGE_C = 42.5
 # The copy is centred when its slope at mid range is below this and it trims at mid code
 SLOPE_TOLERANCE = 2e-6
@@ -78,12 +78,10 @@ def trim_tc(project):
 def mid_code_vref(path):
     """V_REF at mid code, the first point of the code sweep's upper half."""
     try:
-        lines = pathlib.Path(path).read_text().split("\n")
-        names = lines[0].split()
-        values = [float(word) for word in lines[1].split()]
-        if values[names.index("v-sweep")] != MID_CODE:
-            raise ValueError(f"the sweep starts at code {values[0]:g}")
-        return values[names.index("vref")]
+        sweep = read_wrdata(path, vectors=["v-sweep", "vref"])
+        if sweep["v-sweep"][0] != MID_CODE:
+            raise ValueError(f"the sweep starts at code {sweep['v-sweep'][0]:g}")
+        return float(sweep["vref"][0])
     except (OSError, ValueError, IndexError) as error:
         raise CurvatureError(f"{path}: no V_REF at mid code ({error})") from None
 
