@@ -8,7 +8,7 @@ PYTHON ?= python3
 # KLayout's Python, with the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all netlist layout layout-plot test curvature crossings clean
+.PHONY: all netlist layout extracted layout-plot test curvature crossings clean
 
 all: netlist
 	@failed=""; \
@@ -28,7 +28,7 @@ all: netlist
 netlist:
 	$(PYTHON) cells/gen_units.py
 
-test: netlist layout
+test: netlist layout extracted
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@for config in signoff/*.toml; do \
@@ -44,12 +44,20 @@ layout: build/gds/kv_core.gds
 build/gds/kv_core.gds: layout/kv_core.py
 	$(KLAYOUT_PYTHON) layout/kv_core.py
 
+# signoff's extraction of the drawn core, with self-heating off as in the schematic
+extracted: build/extracted/kv_core_selft0.spice
+
+build/extracted/kv_core_selft0.spice: build/gds/kv_core.gds cells/kv_core.spice layout/selft0.py
+	rm -f build/extracted/kv_core.spice
+	signoff extract signoff/kv_core.toml kv_core
+	$(PYTHON) layout/selft0.py build/extracted/kv_core.spice $@
+
 layout-plot: layout
 	$(PYTHON) layout/plot_kv_core.py
 
 # A crossing's miss is written into doc/crossings.rst as a listed miss, so the run's own
 # verdict does not stop the target; a run that leaves no report does.
-crossings: netlist layout
+crossings: netlist layout extracted
 	-signoff run crossings/kakvolt_crossings.toml
 	$(PYTHON) crossings/report.py
 

@@ -29,9 +29,12 @@ XMRN R X VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * W/L 0.1 of the 4u/4u unit
 XMRP R PBIAS VDD VDD sg13_hv_pmos w=1u l=10u ng=1
 XCR R VSS cap_cmim w=9u l=9u
-* skewed 1:16 toward the NMOS, so Y switches near 0.9 V whatever the supply
-XMI2P Y R VDD VDD sg13_hv_pmos w=1u l=4u ng=1
-XMI2N Y R VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+* skewed 16:1 toward the PMOS, so Y switches about one |VT| below VDD. On a fast ramp R
+* then has to catch up with the supply, and the release waits for the ramp to end. Skewed
+* toward the NMOS it let go at 1.95 us on the 1 us ramp at ff_hot, while XCC was still
+* coupling the ramp into VO.
+XMI2P Y R VDD VDD sg13_hv_pmos w=4u l=1u ng=1
+XMI2N Y R VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 * keeper: once Y is low it holds R at VDD through an on device, so that in regulation R
 * is not left to a PMOS near its threshold, which made the operating point hard to solve.
 * F has no keeper: one that switched near VDD - |VT| cut the injector off in a step and

@@ -89,12 +89,15 @@ Input pair
 Compensation
    The cascode compensation of the plan is kept (XCC with XRZ into S4), with
    the matching XCCD and XRZD from S3 to VSS that cancel the supply current
-   which XCC draws from S4. The cancellation is sharp: XCCD is 66 um a side
-   (1.13 times XCC), and 4 um either way costs 5 dB at tt or ff_hot. The
-   cascode at S4 runs at 0.5 uA, so the pole pair
-   that XCC forms with it and the load on VO was nearly undamped. Smaller M6
-   units and a 5.4 pF capacitor from G6 to VDD damp it. The capacitor is
-   returned to VDD, so G6 keeps following the supply.
+   which XCC draws from S4. XCCD keeps 1.13 times the area of XCC, the ratio
+   that a sweep found best when XCC was 62 um a side, and that optimum is
+   sharp (4 um either way cost 5 dB at tt or ff_hot). The cascode at S4 runs
+   at 0.5 uA, so the pole pair that XCC forms with it and the load on VO was
+   nearly undamped. Smaller M6 units and a 5.4 pF capacitor from G6 to VDD
+   damp it. The capacitor is returned to VDD, so G6 keeps following the
+   supply. XCC and XRZ were sized again on the drawn core (see "What the
+   drawn core does to the core loop" below), where the array's capacitance
+   on EQ1 and C1 adds a pole.
 
 Where the core loop is broken
    ICONST is a copy of M6. Through Q3 and R3 it moves E, so the amplifier also
@@ -307,10 +310,24 @@ What the drawn core does to the core loop
 
    The core loop is very sensitive to EQ1 and C1. With the extraction's
    0.40 pF from EQ1 and 0.32 pF from C1 to VSS, loop_core at tt gave 71.1
-   degrees on the schematic and 35.6 degrees with the extracted core (``signoff sim`` on a copy of ``signoff/kakvolt.toml``
-   that adds kv_core's layout key). Adding only 0.4 pF at EQ1 and 0.33 pF at
-   C1 to the schematic gave 34.9 degrees. The amplifier's compensation has to
-   be revisited before the top level runs the extracted core.
+   degrees on the schematic and 35.6 degrees with the extracted core. Adding
+   only 0.4 pF at EQ1 and 0.33 pF at C1 to the schematic gave 34.9 degrees.
+   The compensation was therefore sized on the extracted core: XCC is 80 um a
+   side (9.7 pF) and XRZ 12 kohm, and the diode-side copy keeps its 1.13 area
+   ratio (XCCD 85 um, XRZD 12 kohm). See "Compensation" above for the margins.
+
+The top level simulates the extracted core
+   ``signoff/kakvolt.toml`` gives kv_core its layout, so every top-level bench
+   runs the drawn core with Magic's capacitance. It uses the project's own
+   copy of that netlist, ``build/extracted/kv_core_selft0.spice``, which ``make
+   extracted`` writes from ``signoff extract`` with ``selft=0`` added to each of
+   the 1300 npn13G2 units (``layout/selft0.py``). signoff writes the units with
+   nx alone, and the card's default then gives every unit a thermal node that
+   the schematic does not have. With rth near 11 K/mW per unit and at most
+   0.1 uW in a unit, self-heating is below a millikelvin. signoff matches the
+   copy against the schematic before it uses it. With the copy, loop_core,
+   loop_buf and psrr find their operating points at all three corners, at
+   ss_cold and ff_hot by gmin stepping.
 
 Measured results
 ----------------
