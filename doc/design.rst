@@ -147,6 +147,139 @@ Curvature run
    and ``doc/curvature.png``. Both curves turn up above 110 C, where the
    collector leakage that the replica does not return adds.
 
+Process spread of the untrimmed VREF
+------------------------------------
+
+The trim code that trim_tc picks follows the HBT and rppd corners. The MOS
+corners hardly move it. The table gives VREF at mid code and 27 C for one kit
+corner at a time, with the others typical, as the shift from tt at the same
+supply. The figures come from ``signoff sim CONFIG trim_span --corner NAME
+--samples 0`` on the schematic, where CONFIG is a scratch copy of
+``signoff/kakvolt.toml`` with these corners added.
+
+.. list-table:: Shift of VREF at mid code, 27 C, 3.3 V
+   :header-rows: 1
+
+   * - Corner
+     - Shift in mV
+   * - MOS ss, ff
+     - 0.00, -0.01
+   * - MOS sf, fs
+     - +0.07, -0.08
+   * - rppd wcs, bcs
+     - -3.57, +3.98
+   * - npn13G2 wcs, bcs
+     - +9.36, -6.67
+   * - MIM wcs
+     - 0.00
+   * - rppd, MIM and npn13G2 all wcs, all bcs
+     - +5.79, -3.17
+
+The 2.7 V supply itself costs 0.08 mV and 3.6 V adds 0.03 mV. Against tt at
+the same supply, MOS ss at 2.7 V and ff at 3.6 V read 0.02 mV low, and sf
+and fs at 2.7 V +0.08 and -0.11 mV. With the passives and the HBT at wcs,
+MOS ss reads what tt does (1.20574 V). The sums predict the codes. ss_cold
+trims at 27 C from 1.2057 V at mid code and picks code 20, and ff_hot starts
+from 1.1968 V and picks code 14. At the crossings, ss with fast passives adds
+the npn13G2 and rppd shifts to about +13.3 mV, and ff with slow passives to
+about -10.2 mV, which are the codes 25 and 9 of the design review (finding
+T3). Both device shifts are ln(I) terms, through the saturation current or
+through currents that scale with the rppd sheet resistance, so the trim
+removes most of them. After trim the TC is 4.36 ppm/C at ss_cold and
+4.13 ppm/C at ff_hot against 3.25 ppm/C at tt.
+
+Where the MOS shift comes from
+   We split the MOS shift at 3.3 V in scratch decks built from the header and
+   netlists that signoff writes, with trim_tc's tolerances and zero-volt
+   probes in series with the devices. Each carrier's sensitivity was found at
+   tt from a small step: 1% on the width of XMS1, 1 mV in series with the
+   gate of XM1, 50 mV on the gates of XMC1, XMC2 and XMCL (or XMC3 alone),
+   and 0.1 mV in series with XS4. Each sensitivity times the carrier's change
+   at a corner gives its share. The shares add up to the simulated shift
+   within 7 uV.
+
+   .. list-table:: Share of the MOS shift at VREF in uV, mid code, 27 C, 3.3 V
+      :header-rows: 1
+
+      * - Carrier
+        - Sensitivity
+        - ss
+        - ff
+        - sf
+        - fs
+      * - EA offset, V(D1) - V(D2)
+        - 1.23 mV/mV
+        - -31
+        - +25
+        - +44
+        - -55
+      * - Q3 current (XMS1, XM6C)
+        - -0.48 mV/%
+        - +32
+        - -36
+        - +12
+        - -13
+      * - C1 and C2 level (XMF, XMC1, XMC2)
+        - -0.33 mV/V
+        - +2
+        - -2
+        - +14
+        - -15
+      * - C3 level (XMC3)
+        - +0.19 mV/V
+        - -1
+        - +1
+        - -8
+        - +8
+      * - Trim switch XS4
+        - 1.15 mV/mV
+        - +5
+        - -5
+        - +2
+        - -3
+      * - Buffer offset
+        - 1
+        - -1
+        - +2
+        - -1
+        - +1
+      * - Sum
+        -
+        - +5
+        - -16
+        - +64
+        - -76
+      * - Simulated
+        -
+        - -2
+        - -11
+        - +66
+        - -81
+
+   The EA's offset is large in itself. O1N sits 0.46 V above O1P, and that
+   difference in the input pair's VDS gives -0.57 mV between D1 and D2 at
+   tt, which is -0.71 mV at VREF. R2 carries the currents of Q1 and Q2
+   together, so an error in their ratio moves E in proportion, and every
+   microvolt between D1 and D2 reaches VREF 1.23 times. The R2 centring
+   absorbs the fixed part. With the pair's drains forced equal in a scratch
+   deck the offset falls to -0.7 uV at tt. Its change across the corners
+   then keeps about three quarters of its size at ss and ff, where the load
+   mirror's cascodes carry it (S3 and S4 differ by 3.1 mV at tt, 0.7 mV at ss
+   and 13.6 mV at ff), and about a fifth at sf and fs, where the pair's VDS
+   carries it. The Q3 current is 0.85% short of XM6C's because XMS1 sits at
+   0.41 V and XMS0 at 0.84 V, and that copy error moves by -0.06% at ss and
+   +0.07% at ff. XM6C's copy of M6 moves by less than 0.01%. The CAS follower
+   and the collector cascodes pull C1 and C2 in opposite directions at ss and
+   ff and cancel there, but at sf and fs both move the collectors the same
+   way (-43 and +44 mV). The leakage replica follows Q1's own leakage as the
+   collectors move, and their difference changes by no more than 11 pA,
+   about 6 uV at VREF.
+
+   The largest MOS shift at any of these corners is 0.11 mV, under a tenth
+   of an LSB, so we left the circuit as it is. Cascoding the input pair or
+   XMS1 would buy tens of microvolts, and would cost headroom at 2.7 V and
+   add nodes to both loops.
+
 Layout
 ------
 
