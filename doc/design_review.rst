@@ -163,12 +163,17 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        code and 23.4 mV above it. At the seven crossings without mismatch the
        trim picks codes 9 (ff with slow passives) to 25 (ss with fast
        passives), and every one lands within 1.1994 to 1.2001 V. Code 25
-       leaves 8.7 mV below it, 5.1 sigma. What carries MOS skew into the
-       untrimmed VREF has not been traced yet.
+       leaves 8.7 mV below it, 5.1 sigma. The MOS corners alone move the
+       untrimmed VREF by at most 0.11 mV at 27 C, so the codes follow the
+       npn13G2 (+9.4 and -6.7 mV) and rppd (-3.6 and +4.0 mV) corners, and
+       ss_cold now picks code 20. The design notes (Process spread of the
+       untrimmed VREF) split the MOS part among its carriers. No circuit
+       change.
      - ``trim_tc`` at every corner (rows vref_trimmed and tc_mismatch), and
        ``signoff sim crossings/kakvolt_crossings.toml trim_tc`` at the seven
        crossings. The 30-sample rows at ss_cold and ff_hot of ``make
-       crossings`` have not been run.
+       crossings`` have not been run. ``trim_span`` with one kit corner at a
+       time at 27 C.
    * - T4
      - ``make curvature`` compared the design with a copy whose R3 was open but
        not re-centred, so the copy showed a 134 ppm/C slope rather than the
