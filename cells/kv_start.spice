@@ -28,7 +28,7 @@ XMI1N X SN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 XMRN R X VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * W/L 0.1 of the 4u/4u unit
 XMRP R PBIAS VDD VDD sg13_hv_pmos w=1u l=10u ng=1
-XCR R VSS cap_cmim w=9u l=9u
+XCR R VSS cap_cmim w=6.4u l=6.4u
 * skewed 16:1 toward the PMOS, so Y switches about one |VT| below VDD. On a fast ramp R
 * then has to catch up with the supply, and the release waits for the ramp to end. Skewed
 * toward the NMOS it let go at 1.95 us on the 1 us ramp at ff_hot, while XCC was still
