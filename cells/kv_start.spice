@@ -23,8 +23,9 @@ XMI1N X SN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * Release delay
 * R is reset while the bias is dead and charged by a weak PBIAS copy once it is up:
-* about a tenth of a bias unit into 0.12 pF gives about 2.5 us to the switch point of Y,
-* time for the core and its cascodes to settle before the second stage is let go.
+* about a tenth of a bias unit into 0.06 pF gives 1.1 to 2.6 us at tt (125 and -40 C) to
+* the switch point of Y, time for the core and its cascodes to settle before the second
+* stage is let go.
 XMRN R X VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * W/L 0.1 of the 4u/4u unit
 XMRP R PBIAS VDD VDD sg13_hv_pmos w=1u l=10u ng=1

@@ -58,12 +58,13 @@ runs given in the last column.
      - On a 1 us ramp nothing holds the gate of M6 while the tail is off, so
        VO, CAS and the collectors follow the supply.
      - Blocks collector_max on the 1 us ramp.
-     - kv_start drives HOLD, which keeps G6 at VDD through XMH until the
-       PTAT bias runs and for about 2.5 us after. Meanwhile a source follower
-       and a sink hold VO near 1.1 V; the follower then fades out.
+     - kv_start drives HOLD, which keeps G6 at VDD through XMH (and S4
+       through XMHS) until the PTAT bias runs, for 1.1 to 2.6 us after at
+       tt, and on a fast ramp until the ramp ends. Meanwhile a source
+       follower and a sink hold VO near 1.1 V. The follower then fades out.
      - ``startup`` at every corner, both ramps and both temperature ends,
-       printing vc_max_v and the peaks of VO and CAS: at most 1.456 V at the
-       collectors and 1.285 V at VO (ff_hot, 125 C, 1 us ramp).
+       printing vc_max_v and the peaks of VO and CAS: at most 1.415 V at the
+       collectors (ff_hot, 125 C, 1 us ramp, extracted core).
    * - R6
      - At ss_cold VDD ends at 2.7 V, so a crossing of 2.7 V may never be found,
        and on the 1 ms ramp VREF settles before the crossing.

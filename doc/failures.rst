@@ -64,8 +64,8 @@ Start-up transients took tens of minutes
    The first start-up released HOLD in one step and switched its injector
    (a PMOS and 160 kohm into VO) with HOLD. On the 1 ms ramp each run took
    over 12 minutes of simulation, and the sense node sat near its threshold
-   for long stretches. kv_start now waits about 2.5 us after the bias is up
-   before it releases HOLD, and fades a source-follower injector out over
+   for long stretches. kv_start now waits a few microseconds after the bias
+   is up before it releases HOLD, and fades a source-follower injector out over
    some tens of microseconds. Each power-up takes about 30 s.
 
 Dummy ring collector at 1.50 V
@@ -152,17 +152,39 @@ Sense-node time constants on the extraction
    constants agree at tt and the corners read -61.1 and -61.2 dB (both from
    ``signoff run signoff/kv_core.toml``).
 
-Core loop margin with the drawn core (open)
+Core loop margin with the drawn core
    loop_core at tt gave 35.6 degrees with the extracted core against 71.1 on
    the schematic. The array's capacitance from EQ1 and C1 to VSS (0.40 and
-   0.32 pF) accounts for it, and narrower tracks barely reduce it. The fix
-   belongs in the amplifier's compensation. After the arrays were doubled the
+   0.32 pF) accounts for it, and narrower tracks barely reduce it, so the fix
+   went into the amplifier's compensation. After the arrays were doubled the
    extracted core gave 37.4 degrees at tt. XRZ at 12 kohm alone gave 48.1
    degrees, and with XCC at 80 um a side as well (the diode-side copy scaled
-   to match) 95.1 degrees, at a cost of 2.4 dB of psrr_10k at tt. At ss_cold
-   and ff_hot these runs found no operating point within the time we had, so
-   the change waits for them (``signoff sim loop_core`` and ``psrr`` on a
-   copy with kv_core's layout key).
+   to match) 95.1 degrees at tt, 65.1 at ss_cold and 71.0 at ff_hot, at a
+   cost of 2.4 dB of psrr_10k at tt (``signoff sim signoff/kakvolt.toml
+   loop_core`` and ``psrr`` with the layout key). On the rail design of a
+   later note these runs found no operating point at ss_cold and ff_hot in
+   30 minutes. The top level now runs signoff's extraction with selft=0 on
+   every npn13G2 unit, and every bench solves at all three corners.
+
+Collectors at 1.73 V after the compensation grew
+   With XCC at 9.7 pF the 1 us ramp at ff_hot and 125 C took the collectors
+   to 1.73 V (schematic) and 1.75 V (extracted) against 1.5 V, and tt at
+   125 C to 1.51 V. Two things let XCC kick VO once the sink that holds it
+   let go. S4 floated while the tail was off and rose by about 2.5 V when it
+   came up, and HOLD was released at 1.95 us, before the ramp ended. XMHS now
+   holds S4 at VDD with G6, and the inverter after R is skewed toward the
+   PMOS, so that Y waits for R to come within one |VT| of the supply. Each
+   change alone left 1.55 and 1.62 V. Both together give 1.42 V at ff_hot.
+   The higher switch point lengthened the start-up at ss_cold to 48.3 us
+   (extracted), and halving XCR brought it back to 43.4 us (``signoff sim
+   signoff/kakvolt.toml startup``).
+
+Timestep too small on the extracted core
+   The power-ups at tt and -40 C stopped on both ramps with 'timestep too
+   small' at an inner node of a unit resistor string of the extracted core,
+   where a few fF of wiring sit between two units. The startup deck adds
+   rshunt=1e12, 1 Tohm from every node to ground. Looser charge and current
+   tolerances, or a tighter truncation tolerance, did not get through.
 
 An internal rail did not lift ss_cold (open)
    We fed the core, the amplifier and the bias from a 2.34 V rail, a 60/2 um
