@@ -132,6 +132,14 @@ Dummy ring cascode
    ran at a far lower VGS and left the ring's collectors at 1.50 V at 125 C.
    A 0.5/10 um device raises its VGS and holds them near the collectors of Q1.
 
+Leakage replica mirror
+   Every gate of the replica mirror is on LK, and each cascode has ten times
+   the W/L of the 10 um long device below it. LK then sits one VSG below VDD
+   (1.97 V at ss_cold), and the mirror devices keep about 3 V_T (62 mV at
+   -40 C) across them in weak inversion. A plain input of two PMOS diodes put
+   LK two VSG down, at 1.15 V at ss_cold, where XMCL ran in triode and the
+   ring's collectors followed the supply (see the failure notes).
+
 Curvature run
    ``make curvature`` runs trim_tc at tt on the schematic and again on a copy
    with R3 left open (``benches/r3_open.patch``). Opening R3 also takes away

@@ -207,3 +207,36 @@ loop_buf lost its operating point at ss_cold
    with the probe inside and takes benches/operating_point.inc, and at
    ss_cold it solves by gmin stepping in under two minutes with the same
    margins (76.4, 80.9 and 71.5 degrees at tt, ss_cold and ff_hot).
+
+Supply rejection at ss_cold through the leakage replica
+   At ss_cold psrr_10k was 7 dB below tt, and 20 to 24 dB below it from 10 Hz
+   to 1 kHz. We gave the supply pin of every device its own 0 V source from
+   VDD and summed their shares of the ripple at VO. At ss_cold the leakage
+   mirror alone gave -34.6 dB at 10 kHz, against -65 dB at tt. Its input
+   stacked two PMOS diodes, which at 2.7 V and -40 C left LK at 1.15 V, below
+   what XMCL needs. XMCL ran in triode, the 148 ring collectors followed LK
+   and so VDD, and the mirror copied the current that charged them into C1.
+   Every gate of the mirror is now on LK, with each cascode at ten times the
+   W/L of the device below it, which puts LK at 1.97 V at ss_cold. psrr_10k
+   reads 36.7 dB at ss_cold, 39.8 dB at tt and 42.5 dB at ff_hot, and at
+   1 kHz ss_cold is within 2.4 dB of tt. The leakage residual is within
+   0.017% at every corner.
+
+What limits psrr_10k at every corner (open)
+   With the replica fixed, the same split at 10 kHz gives two large shares
+   at every corner. XRF feeds supply ripple into CAS through the follower's
+   1/g_m (0.19 V per volt at ss_cold), and CAS moves the collectors of Q1 and
+   Q2 by the same amount. The share grows with frequency, so it is most
+   likely the collector capacitances, which stand 8:1 while the currents
+   stand 1:8. It is -36.2 dB at tt and -33.4 dB at ss_cold. The load resistors, the
+   EA load mirror with XCCD and the cascode bias XMPP together give -42.2 and
+   -39.1 dB at nearly the opposite phase, so the two partly cancel. M6 with
+   XCG gives -53.6 dB at tt.
+
+   We fed the follower from a PBIAS copy with XRF four times longer, as in
+   the bias-copy attempt above. Its peak near 200 kHz (-22 dB at tt) comes
+   from the loop through CAS, XMCP, PBIAS and the copy back into CAS, and
+   5 pF from PBIAS to VDD brought it to -5.4 dB. psrr_10k was then 47.6,
+   44.0 and 44.5 dB at tt, ss_cold and ff_hot (ngspice on copies of the psrr
+   deck), but part of the gain is the remaining XRF share cancelling the EA
+   share, so the change is not in the design.
