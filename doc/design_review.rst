@@ -135,10 +135,11 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        known to corrupt the ac analysis, and read 23.4 dB there, so the rail
        is not confirmed and stays out. Feeding the CAS follower from a copy
        of the bias (XRF only as a start current) gave 48.1, 33.3 and 44.6 dB
-       but raised the peak near 200 kHz to -22.6 dB at tt. At ss_cold the
-       rejection is 24 dB below tt at every frequency and falls with the loop
-       gain from 100 Hz, so the supply path that limits it is still to be
-       found. The design failures notes record both attempts.
+       but raised the peak near 200 kHz to -22.6 dB at tt. The extra path at
+       ss_cold was the leakage replica mirror, which left XMCL in triode.
+       With every mirror gate on LK psrr_10k reads 39.8, 36.7 and 42.5 dB,
+       and ss_cold is within 2.4 dB of tt at 1 kHz. The design failures
+       notes record the attempts and what still limits every corner.
      - ``psrr`` at every corner, writing its curve from 10 Hz to 10 MHz;
        the three rows stand in the pending list with these figures.
    * - T2
