@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all netlist layout extracted layout-plot test curvature crossings clean
 
-all: netlist
+all: netlist layout extracted
 	@failed=""; \
 	for bench in $(BENCHES); do \
 		rm -rf build/signoff/kakvolt.sim.$$bench; \
@@ -61,7 +61,7 @@ crossings: netlist layout extracted
 	-signoff run crossings/kakvolt_crossings.toml
 	$(PYTHON) crossings/report.py
 
-curvature:
+curvature: netlist layout extracted
 	$(PYTHON) benches/curvature.py
 
 clean:

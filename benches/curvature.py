@@ -18,7 +18,7 @@ from kakvolt.vbe import first_order_residue, read_card  # noqa: E402
 
 COPY = ROOT / "build" / "curvature" / "r3_open"
 RUN = pathlib.Path("build/signoff/kakvolt.sim.trim_tc/spec/trim_tc/tt")
-PARTS = ["cells", "benches", "kakvolt", "signoff", "layout", "Makefile"]
+PARTS = ["cells", "benches", "kakvolt", "signoff", "layout", "Makefile", "build/gds", "build/extracted"]
 CARD = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib")
 
 TARGET_V = 1.2

@@ -195,9 +195,10 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        At ss with 2.7 V and 125 C loop_buf found no operating point and ran
        for 30 minutes.
      - A crossing can stall a run without a verdict.
-     - Open in part. Every bench now stops after its own minutes (10 for the
-       DC and AC benches, 15 for startup, 20 for trim_tc) with signoff's
-       time-out message. Guesses that follow the supply and temperature did
+     - Open in part. Every bench now stops after its own minutes (20, and
+       30 for trim_tc) with signoff's time-out message. With the drawn core
+       loop_core, loop_buf and psrr find their operating points by gmin
+       stepping at ss_cold and ff_hot within a few minutes. Guesses that follow the supply and temperature did
        not help: with an internal rail the operating point at 125 C failed
        even from every node's settled voltage, while the same circuit solved
        at 27 C and along a dc sweep of the temperature. ngspice's transient
@@ -221,8 +222,12 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - At ss_cold VREF stays near 0 V for about 20 us after the supply
        reaches 2.7 V, because the buffer's bias is a copy of M6, which HOLD
        keeps off.
-     - None, startup_time is met (27 us against 50).
-     - No change. The design notes explain the delay under Start-up.
+     - None, startup_time was met (27 us against 50).
+     - No change for the buffer. The larger compensation for the drawn
+       core, the release that now waits for a fast ramp to end, and the
+       replica mirror's new input took ss_cold to 46 us on the extracted
+       core. Halving the release capacitor XCR won back 5 us of it. The
+       design notes explain the delay under Start-up.
      - ``startup`` at every corner.
    * - T8
      - On a clean clone ``make`` stopped after psrr, because ``signoff sim``
