@@ -5,29 +5,34 @@ Kakvolt is a Brokaw bandgap with a curvature branch and a unity-gain output
 buffer. The error amplifier (EA) holds equal drops of 0.5 V across R_C1 and
 R_C2, so Q2 (128 units) carries eight times the current of Q1 (1024 units) and
 the density ratio is 64. The EA output VO feeds the npn bases through the
-divider R_A/R_B, and the buffer copies VO to the VREF pin. Every figure below
-is from the schematic at tt (3.3 V, 27 C) unless another corner is named.
+divider R_A/R_B, and the buffer copies VO to the VREF pin. Figures are at tt
+(3.3 V, 27 C) unless another corner is named. They are from the schematic
+unless the extracted core is named.
 
 Operating point
 ---------------
+
+The values below are at tt, 27 C and mid code with the extracted core, at the
+end of a 300 us power-up (the leakage deck, run at 27 C with these nodes
+saved).
 
 .. list-table::
    :header-rows: 1
 
    * - Node or branch
      - Value
-   * - VO, VB, E at mid code
-     - 1.202 V, 1.005 V, 0.392 V
+   * - VO, VB, E
+     - 1.200 V, 1.002 V, 0.407 V
    * - Collectors C1, C2
-     - 1.30 V
-   * - CAS
-     - 2.25 V
-   * - Q1, Q2, Q3 currents
-     - 1.1 uA, 8.8 uA, 3.2 uA
+     - 1.297 V, 1.294 V
+   * - CAS, D1, LK
+     - 2.243 V, 2.793 V, 2.788 V
+   * - Q1, Q3 currents
+     - 1.11 uA, 3.19 uA (Q2 carries eight times Q1)
    * - Divider current (R_A + R_B = 188 kohm)
      - 6.4 uA
    * - Supply current less the load
-     - 37 uA
+     - 37.3 uA (``idd``)
 
 Cells and ports
 ---------------

@@ -186,6 +186,23 @@ Timestep too small on the extracted core
    rshunt=1e12, 1 Tohm from every node to ground. Looser charge and current
    tolerances, or a tighter truncation tolerance, did not get through.
 
+The leakage bench lost its operating point with the drawn core
+   At 125 C on the extracted core the leakage deck failed Newton, gmin and
+   source stepping at tt and ss_cold, and ngspice's transient fallback had
+   not finished after 20 minutes. 1 Tohm from every node to ground got the
+   fallback through in two minutes, but it also reaches each npn unit's inner
+   nodes, and the residual read -0.065% at tt, beyond the row's 0.05%. The
+   deck now powers the circuit up on a 1 us ramp and reads the currents at
+   200 us, once the residual moves by less than 0.005% over the last 20 us:
+   0.0003, 0.0118 and 0.0001% at tt, ss_cold and ff_hot (``signoff sim
+   signoff/kakvolt.toml leakage``, extracted core).
+
+idd read before VREF had settled
+   On the extracted core the 150 us power-up of the idd deck left VREF moving
+   by 0.11 mV over its last 20 us at tt, which the deck refuses. LK settles
+   with a time constant near 50 us there and VREF follows it by about 0.2 mV.
+   The run is now 300 us long, and idd reads 37.3 uA at tt.
+
 An internal rail did not lift ss_cold (open)
    We fed the core, the amplifier and the bias from a 2.34 V rail, a 60/2 um
    PMOS pass device in a small loop referred to VO through a 10 kHz low-pass

@@ -84,8 +84,13 @@ run` on each configuration in `signoff/`:
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, and the circuit fault `tests/faults/cc_diode_side.patch` |
+| `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, on the extracted core and the schematics of the other cells, and the circuit fault `tests/faults/cc_diode_side.patch` |
 | `signoff/kv_core.toml` | the drawn core: the kit's DRC deck, LVS against `cells/kv_core.spice`, the extraction, the row core_ripple_10k on the core alone, and the layout fault `tests/faults/q2_collector_on_c1.patch` |
+
+The top level simulates the drawn core from `build/extracted/kv_core_selft0.spice`,
+which `make extracted` writes from signoff's own extraction (`signoff extract`) with
+`selft=0` added to each npn13G2 unit, as in the schematic. signoff matches that netlist
+against the schematic before it uses it.
 
 One check has no second copy in the project, as an exception to writing our own. The
 kit's KLayout DRC deck, which signoff runs on the drawn core, checks the latch-up tie
@@ -101,14 +106,18 @@ under 1%.
 
 ## Commands
 
-    make        # the typical-corner benches and the resulting VREF
-    make test   # pytest, then signoff run on every configuration in signoff/
+    make            # the typical-corner benches and the resulting VREF
+    make test       # pytest, then signoff run on every configuration in signoff/
+    make layout     # build/gds/kv_core.gds from layout/kv_core.py, with KLayout's Python
+    make extracted  # the extracted core that the top level simulates
+    make crossings  # the crossings of doc/crossings.rst, outside CI (over two hours)
 
 `make curvature` runs the trimmed temperature sweep at tt with the curvature branch and
 again on a copy with R3 left open, and writes `doc/curvature.png`.
 
 The project needs ngspice 45 with the kit's OSDI models under `$PDK_ROOT/ihp-sg13g2`,
-Python 3 with numpy, pytest and matplotlib (`make curvature` and the layout plot), and `signoff`, the sign-off command installed on this
-machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+Python 3 with numpy, pytest and matplotlib (`make curvature` and the layout plot),
+KLayout's Python (`$PYTHON_EXE`) for the layout, and `signoff`, the sign-off command
+installed on this machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, where
 each open row gives its figure and reason.
