@@ -45,12 +45,12 @@ build/gds/kv_core.gds: layout/kv_core.py
 	$(KLAYOUT_PYTHON) layout/kv_core.py
 
 # signoff's extraction of the drawn core, with self-heating off as in the schematic
-extracted: build/extracted/kv_core_selft0.spice
+extracted: build/extracted/kv_core_own.spice
 
-build/extracted/kv_core_selft0.spice: build/gds/kv_core.gds cells/kv_core.spice layout/selft0.py
+build/extracted/kv_core_own.spice: build/gds/kv_core.gds cells/kv_core.spice layout/own_extraction.py
 	rm -f build/extracted/kv_core.spice
 	signoff extract signoff/kv_core.toml kv_core
-	$(PYTHON) layout/selft0.py build/extracted/kv_core.spice $@
+	$(PYTHON) layout/own_extraction.py build/extracted/kv_core.spice $@
 
 layout-plot: layout
 	$(PYTHON) layout/plot_kv_core.py

@@ -209,7 +209,7 @@ def main():
 
     table = ROOT / "doc" / "curvature.csv"
     with open(table, "w") as out:
-        out.write("# made by benches/curvature.py (make curvature), schematic, tt, after trim at 27 C\n")
+        out.write("# made by benches/curvature.py (make curvature), tt, after trim at 27 C; the design on its extracted core, the R3-open copy on the core's schematic\n")
         out.write(f"# R3-open copy re-centred with XR2F {r2f:.3f} um, R_A {ra_units} units and XRAF {raf:.3f} um\n")
         out.write(f"# box: {box_with:.3f} mV with the branch, {box_without:.3f} mV with R3 open; "
                   f"{predicted:.3f} mV from the card's V_BE(T) (IS, EA, XIS, NF, TNF)\n")
@@ -226,7 +226,7 @@ def main():
     axes.plot(temps, vref_without * 1e3, label=f"R3 open, re-centred, {without_r3['tc_ppm']:.1f} ppm/C")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF after trim at 27 C, schematic, tt")
+    axes.set_title("VREF after trim at 27 C, tt (design extracted, R3-open copy schematic)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -475,15 +475,19 @@ What the drawn core does to the core loop
 The top level simulates the extracted core
    ``signoff/kakvolt.toml`` gives kv_core its layout, so every top-level bench
    runs the drawn core with Magic's capacitance. It uses the project's own
-   copy of that netlist, ``build/extracted/kv_core_selft0.spice``, which ``make
-   extracted`` writes from ``signoff extract`` with ``selft=0`` added to each of
-   the 1300 npn13G2 units (``layout/selft0.py``). signoff writes the units with
-   nx alone, and the card's default then gives every unit a thermal node that
-   the schematic does not have. With rth near 11 K/mW per unit and at most
-   0.1 uW in a unit, self-heating is below a millikelvin. signoff matches the
-   copy against the schematic before it uses it. With the copy, loop_core,
-   loop_buf and psrr find their operating points at all three corners, at
-   ss_cold and ff_hot by gmin stepping.
+   copy of that netlist, ``build/extracted/kv_core_own.spice``, which ``make
+   extracted`` writes from ``signoff extract`` with two edits
+   (``layout/own_extraction.py``). Each of the 1300 npn13G2 units gets
+   ``selft=0``: signoff writes the units with nx alone, and the card's default
+   would give every unit a thermal node that the schematic does not have.
+   With rth near 11 K/mW per unit and at most 0.1 uW in a unit, self-heating
+   is below a millikelvin. And the 163 nets that carry no device, pieces of
+   wiring that only couple, are tied to ground through 1e12 ohm rather than
+   signoff's 1e15 ohm. 1e-15 S is below ngspice's pivot tolerance, and with
+   it five of the 30 mismatch samples of trim_tc at tt found no operating
+   point in 20 minutes. No dc solution moves, since no other current reaches
+   those nets. signoff matches the copy against the schematic before it uses
+   it.
 
 Measured results
 ----------------

@@ -197,6 +197,17 @@ The leakage bench lost its operating point with the drawn core
    0.0003, 0.0118 and 0.0001% at tt, ss_cold and ff_hot (``signoff sim
    signoff/kakvolt.toml leakage``, extracted core).
 
+Mismatch samples of trim_tc hung on the drawn core
+   In the first crossings run with the extracted core, five of the 30
+   mismatch samples of trim_tc at tt were still in gmin and source stepping
+   at the start of their temperature sweep after 7 to 20 minutes. signoff
+   ties the 163 nets that carry no device to ground through 1e15 ohm, whose
+   1e-15 S is below ngspice's pivot tolerance. With those resistors at
+   1e12 ohm in a copy of the first sample's deck the sweep solved in 82 s
+   with no stepping, and with rshunt=1e12 on every node in 112 s, while
+   looser tolerances did not help. ``layout/own_extraction.py`` now writes
+   1e12 ohm into the project's netlist, which moves no dc solution.
+
 idd read before VREF had settled
    On the extracted core the 150 us power-up of the idd deck left VREF moving
    by 0.11 mV over its last 20 us at tt, which the deck refuses. LK settles

@@ -6,7 +6,7 @@ cells = ["kv_core", "kv_trim"]
 name = "kv_core"
 layout = "build/gds/kv_core.gds"
 parasitics = "c"
-extracted = "build/extracted/kv_core_selft0.spice"
+extracted = "build/extracted/kv_core_own.spice"
 
 [spice]
 options = "reltol=1e-4"

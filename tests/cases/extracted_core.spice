@@ -5,4 +5,6 @@ X1 net_1 net_2 VSS rppd l=20u w=1u b=0
 X176 C1 VB eq1 VSS npn13g2 nx=1
 X177 C2 VB E VSS npn13g2 nx=1
 Cw0 C1 C2 1.899e-13
+Cw1 VSS net_100_n29 2.94099e-15
+Rfloat0 net_100_n29 0 1e15
 .ends

@@ -87,10 +87,11 @@ run` on each configuration in `signoff/`:
 | `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, on the extracted core and the schematics of the other cells, and the circuit fault `tests/faults/cc_diode_side.patch` |
 | `signoff/kv_core.toml` | the drawn core: the kit's DRC deck, LVS against `cells/kv_core.spice`, the extraction, the row core_ripple_10k on the core alone, and the layout fault `tests/faults/q2_collector_on_c1.patch` |
 
-The top level simulates the drawn core from `build/extracted/kv_core_selft0.spice`,
+The top level simulates the drawn core from `build/extracted/kv_core_own.spice`,
 which `make extracted` writes from signoff's own extraction (`signoff extract`) with
-`selft=0` added to each npn13G2 unit, as in the schematic. signoff matches that netlist
-against the schematic before it uses it.
+`selft=0` on each npn13G2 unit, as in the schematic, and the nets that carry no device
+tied to ground through 1e12 ohm rather than 1e15, which Newton could not solve on some
+mismatch samples. signoff matches that netlist against the schematic before it uses it.
 
 One check has no second copy in the project, as an exception to writing our own. The
 kit's KLayout DRC deck, which signoff runs on the drawn core, checks the latch-up tie
