@@ -206,11 +206,7 @@ Mismatch samples of trim_tc hung on the drawn core
    1e12 ohm in a copy of the first sample's deck the sweep solved in 82 s
    with no stepping, and with rshunt=1e12 on every node in 112 s, while
    looser tolerances did not help. ``layout/own_extraction.py`` now writes
-   1e12 ohm into the project's netlist, which moves no dc solution. That
-   alone did not get the fifth sample through, which still failed at 25 C.
-   rshunt=1e12 did, but moved VREF at tt by 0.36 mV, and rshunt=1e14 solved
-   it in 78 s. The sign-off options now carry rshunt=1e14, about 4 uV at
-   VREF.
+   1e12 ohm into the project's netlist, which moves no dc solution.
 
 idd read before VREF had settled
    On the extracted core the 150 us power-up of the idd deck left VREF moving
