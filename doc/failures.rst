@@ -206,7 +206,14 @@ Mismatch samples of trim_tc hung on the drawn core
    1e12 ohm in a copy of the first sample's deck the sweep solved in 82 s
    with no stepping, and with rshunt=1e12 on every node in 112 s, while
    looser tolerances did not help. ``layout/own_extraction.py`` now writes
-   1e12 ohm into the project's netlist, which moves no dc solution.
+   1e12 ohm into the project's netlist, which moves no dc solution. That
+   alone did not get the fifth sample through, which still failed at the
+   start of its sweep at 25 C, and neither did a nodeset of every node from
+   the solved trim point at 27 C. rshunt=1e14 in the sign-off options solved
+   that sample in 78 s, but in the crossings run that followed four runs at
+   tt, the nominal one among them, hung again. The decks of trim_tc
+   now carry rshunt=1e12, which lifts VREF at the picked code by 0.36 mV at
+   tt and moves the TC by 0.01 ppm/C.
 
 idd read before VREF had settled
    On the extracted core the 150 us power-up of the idd deck left VREF moving
