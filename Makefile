@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 .PHONY: all netlist layout extracted layout-plot test curvature crossings clean
 
-all: netlist layout extracted
+all: netlist
 	@failed=""; \
 	for bench in $(BENCHES); do \
 		rm -rf build/signoff/kakvolt.sim.$$bench; \
@@ -28,7 +28,7 @@ all: netlist layout extracted
 netlist:
 	$(PYTHON) cells/gen_units.py
 
-test: netlist layout extracted
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@for config in signoff/*.toml; do \
@@ -57,11 +57,11 @@ layout-plot: layout
 
 # A crossing's miss is written into doc/crossings.rst as a listed miss, so the run's own
 # verdict does not stop the target; a run that leaves no report does.
-crossings: netlist layout extracted
+crossings: netlist
 	-signoff run crossings/kakvolt_crossings.toml
 	$(PYTHON) crossings/report.py
 
-curvature: netlist layout extracted
+curvature: netlist
 	$(PYTHON) benches/curvature.py
 
 clean:

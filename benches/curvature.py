@@ -18,7 +18,7 @@ from kakvolt.vbe import first_order_residue, read_card  # noqa: E402
 
 COPY = ROOT / "build" / "curvature" / "r3_open"
 RUN = pathlib.Path("build/signoff/kakvolt.sim.trim_tc/spec/trim_tc/tt")
-PARTS = ["cells", "benches", "kakvolt", "signoff", "layout", "Makefile", "build/gds", "build/extracted"]
+PARTS = ["cells", "benches", "kakvolt", "signoff", "layout", "Makefile"]
 CARD = pathlib.Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib")
 
 TARGET_V = 1.2
@@ -123,12 +123,12 @@ def make_copy():
 
 
 def drop_layout_key(path):
-    """Simulate the copy's core from its schematic, since its re-centred R2 no longer matches the drawn core."""
+    """Simulate the copy's core from its schematic, since its re-centred R2 would not match the drawn core."""
     text = path.read_text()
     block = re.search(r'^\[\[cell\]\]\nname = "kv_core"\n(?:[a-z]+ = .*\n)+', text, re.M)
-    if not block:
-        raise CurvatureError(f"{path.name}: no [[cell]] block for kv_core")
-    path.write_text(text[: block.start()] + text[block.end() :])
+    if block:
+        path.write_text(text[: block.start()] + text[block.end() :])
+    return bool(block)
 
 
 def drop_ra_unit(path):
@@ -209,7 +209,7 @@ def main():
 
     table = ROOT / "doc" / "curvature.csv"
     with open(table, "w") as out:
-        out.write("# made by benches/curvature.py (make curvature), tt, after trim at 27 C; the design on its extracted core, the R3-open copy on the core's schematic\n")
+        out.write("# made by benches/curvature.py (make curvature), schematic, tt, after trim at 27 C\n")
         out.write(f"# R3-open copy re-centred with XR2F {r2f:.3f} um, R_A {ra_units} units and XRAF {raf:.3f} um\n")
         out.write(f"# box: {box_with:.3f} mV with the branch, {box_without:.3f} mV with R3 open; "
                   f"{predicted:.3f} mV from the card's V_BE(T) (IS, EA, XIS, NF, TNF)\n")
@@ -226,7 +226,7 @@ def main():
     axes.plot(temps, vref_without * 1e3, label=f"R3 open, re-centred, {without_r3['tc_ppm']:.1f} ppm/C")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF after trim at 27 C, tt (design extracted, R3-open copy schematic)")
+    axes.set_title("VREF after trim at 27 C, schematic, tt")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -9,11 +9,8 @@
 .param tmax={min(ramp / 20, 0.5e-6)}
 
 * A tighter voltage tolerance than the configuration's: with the default, the npn13G2
-* arrays stopped the 1 ms ramp at tt and -40 C on 'timestep too small' near 2.1 V.
-* 1 Tohm from every node to ground as well: with the extracted core both ramps at tt and
-* -40 C stopped that way on an inner node of a unit resistor string, where a few fF of
-* wiring sit between two 20 um units.
-.options vntol=1e-7 rshunt=1e12
+* arrays stopped the 1 ms ramp at tt and -40 C on 'timestep too small' near 2.1 V
+.options vntol=1e-7
 
 vsup sup 0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp} {vdd})
 rsup sup vdd 10

@@ -31,12 +31,7 @@ REPEAT_TOLERANCE_V = 20e-6
 # whole TC budget. These tolerances give the same V_REF to 1 uV from any start.
 # With 1024 Q1 units of about 1 nA each, abstol=1e-15 stopped the temperature sweep at tt on
 # 'timestep too small' (trouble in xq1_1 at 15 C).
-# rshunt puts 1e12 ohm from every node to ground. With the extracted core some mismatch
-# samples failed Newton, gmin and source stepping at the start of a temperature sweep, and
-# the transient fallback had not finished after 20 minutes. The shunts on the npn units'
-# inner nodes lift V_REF at the picked code by 0.36 mV at tt (same code), and the TC
-# moved by 0.01 ppm/C.
-TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-14 rshunt=1e12"
+TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-14"
 
 # In a true operating point F sits at VDD and the injector is off. A failed one falls back
 # to a short transient that leaves F low, so the gap from VDD to F is checked at every point.

@@ -79,15 +79,16 @@ CONFIG_WITH_KEY = (CASES / "config_with_layout_key.toml").read_text()
 def test_drop_layout_key_leaves_the_rest(tmp_path):
     path = tmp_path / "kakvolt.toml"
     path.write_text(CONFIG_WITH_KEY)
-    curvature.drop_layout_key(path)
+    assert curvature.drop_layout_key(path) is True
     text = path.read_text()
     assert "[[cell]]" not in text and "extracted" not in text
     assert 'cells = ["kv_core", "kv_trim"]' in text
     assert '[spice]\noptions = "reltol=1e-4"\n' in text
 
 
-def test_drop_layout_key_refuses_a_config_without_it(tmp_path):
+def test_drop_layout_key_leaves_a_config_without_it(tmp_path):
     path = tmp_path / "kakvolt.toml"
-    path.write_text(CONFIG_WITH_KEY.replace('name = "kv_core"', 'name = "kv_trim"'))
-    with pytest.raises(curvature.CurvatureError, match="kv_core"):
-        curvature.drop_layout_key(path)
+    text = CONFIG_WITH_KEY.replace('name = "kv_core"', 'name = "kv_trim"')
+    path.write_text(text)
+    assert curvature.drop_layout_key(path) is False
+    assert path.read_text() == text
