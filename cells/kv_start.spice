@@ -23,19 +23,17 @@ XMI1N X SN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * Release delay
 * R is reset while the bias is dead and charged by a weak PBIAS copy once it is up:
-* about a tenth of a bias unit into 0.06 pF gives 1.1 to 2.6 us at tt (125 and -40 C) to
-* the switch point of Y, time for the core and its cascodes to settle before the second
-* stage is let go.
+* about a tenth of a bias unit into 0.25 pF holds HOLD low for some microseconds after the
+* bias is up, time for the core and its cascodes to settle before the second stage is let
+* go. On the 1 us ramp at ff_hot and 125 C the bias is up at 1.5 us, and with 0.12 pF HOLD
+* let go at 1.95 us, while XCC still coupled the ramp into VO.
 XMRN R X VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * W/L 0.1 of the 4u/4u unit
 XMRP R PBIAS VDD VDD sg13_hv_pmos w=1u l=10u ng=1
-XCR R VSS cap_cmim w=6.4u l=6.4u
-* skewed 16:1 toward the PMOS, so Y switches about one |VT| below VDD. On a fast ramp R
-* then has to catch up with the supply, and the release waits for the ramp to end. Skewed
-* toward the NMOS it let go at 1.95 us on the 1 us ramp at ff_hot, while XCC was still
-* coupling the ramp into VO.
-XMI2P Y R VDD VDD sg13_hv_pmos w=4u l=1u ng=1
-XMI2N Y R VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XCR R VSS cap_cmim w=13u l=13u
+* skewed 1:16 toward the NMOS, so Y switches near 0.9 V whatever the supply
+XMI2P Y R VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMI2N Y R VSS VSS sg13_hv_nmos w=4u l=1u ng=1
 * keeper: once Y is low it holds R at VDD through an on device, so that in regulation R
 * is not left to a PMOS near its threshold, which made the operating point hard to solve.
 * F has no keeper: one that switched near VDD - |VT| cut the injector off in a step and

@@ -472,22 +472,28 @@ What the drawn core does to the core loop
    side (9.7 pF) and XRZ 12 kohm, and the diode-side copy keeps its 1.13 area
    ratio (XCCD 85 um, XRZD 12 kohm). See "Compensation" above for the margins.
 
-The top level simulates the extracted core
-   ``signoff/kakvolt.toml`` gives kv_core its layout, so every top-level bench
-   runs the drawn core with Magic's capacitance. It uses the project's own
-   copy of that netlist, ``build/extracted/kv_core_own.spice``, which ``make
-   extracted`` writes from ``signoff extract`` with two edits
+The top level on the extracted core (open)
+   ``make extracted`` writes the project's own copy of signoff's extraction,
+   ``build/extracted/kv_core_own.spice``, with two edits
    (``layout/own_extraction.py``). Each of the 1300 npn13G2 units gets
    ``selft=0``: signoff writes the units with nx alone, and the card's default
    would give every unit a thermal node that the schematic does not have.
    With rth near 11 K/mW per unit and at most 0.1 uW in a unit, self-heating
    is below a millikelvin. And the 163 nets that carry no device, pieces of
    wiring that only couple, are tied to ground through 1e12 ohm rather than
-   signoff's 1e15 ohm. 1e-15 S is below ngspice's pivot tolerance, and with
-   it five of the 30 mismatch samples of trim_tc at tt found no operating
-   point in 20 minutes. No dc solution moves, since no other current reaches
-   those nets. signoff matches the copy against the schematic before it uses
-   it.
+   signoff's 1e15 ohm, whose 1e-15 S is below ngspice's pivot tolerance. No
+   dc solution moves, since no other current reaches those nets. signoff
+   matches the copy against the schematic before it uses it.
+
+   With that netlist as kv_core's layout key, every bench ran at tt, ss_cold
+   and ff_hot (figures in the failure notes), but some of the 30 mismatch
+   samples of trim_tc at tt found no operating point, and each such run only
+   ends at the bench's 30 minutes. The 1e12 ohm on the floating nets got one
+   of two stuck samples through. A shunt of 1e12 ohm on every node got both
+   through but left three others of the 30 stuck. A nodeset of every node
+   from the solved trim point, and looser tolerances, got none through. Until
+   every sample solves, ``signoff/kakvolt.toml`` keeps the core's schematic,
+   and the item stands in the pending list.
 
 Measured results
 ----------------

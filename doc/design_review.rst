@@ -197,11 +197,10 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - A crossing can stall a run without a verdict.
      - Open in part. Every bench now stops after its own minutes (20, and
        30 for trim_tc) with signoff's time-out message. With the drawn core
-       some mismatch samples of trim_tc found no operating point until its
-       decks gave every node 1e12 ohm to ground, and the leakage deck now
-       reads its currents after a power-up (see the failure notes). A full
-       nodeset from the solved trim point did not get the stuck sample
-       through either. Guesses that follow the supply and temperature did
+       some mismatch samples of trim_tc find no operating point, which
+       keeps the layout key out of the top level (see the failure notes),
+       and the leakage deck now reads its currents after a power-up.
+       Guesses that follow the supply and temperature did
        not help: with an internal rail the operating point at 125 C failed
        even from every node's settled voltage, while the same circuit solved
        at 27 C and along a dc sweep of the temperature. ngspice's transient

@@ -163,8 +163,8 @@ Core loop margin with the drawn core
    cost of 2.4 dB of psrr_10k at tt (``signoff sim signoff/kakvolt.toml
    loop_core`` and ``psrr`` with the layout key). On the rail design of a
    later note these runs found no operating point at ss_cold and ff_hot in
-   30 minutes. The top level now runs signoff's extraction with selft=0 on
-   every npn13G2 unit, and every bench solves at all three corners.
+   30 minutes. On signoff's extraction with selft=0 on every npn13G2 unit,
+   every bench solved at all three corners without mismatch.
 
 Collectors at 1.73 V after the compensation grew
    With XCC at 9.7 pF the 1 us ramp at ff_hot and 125 C took the collectors
@@ -179,12 +179,13 @@ Collectors at 1.73 V after the compensation grew
    (extracted), and halving XCR brought it back to 43.4 us (``signoff sim
    signoff/kakvolt.toml startup``).
 
-Timestep too small on the extracted core
+Timestep too small on the extracted core (open)
    The power-ups at tt and -40 C stopped on both ramps with 'timestep too
    small' at an inner node of a unit resistor string of the extracted core,
-   where a few fF of wiring sit between two units. The startup deck adds
-   rshunt=1e12, 1 Tohm from every node to ground. Looser charge and current
-   tolerances, or a tighter truncation tolerance, did not get through.
+   where a few fF of wiring sit between two units. rshunt=1e12, 1 Tohm from
+   every node to ground, got them through, and looser charge and current
+   tolerances or a tighter truncation tolerance did not. It is not in the
+   startup deck while the top level runs the core's schematic.
 
 The leakage bench lost its operating point with the drawn core
    At 125 C on the extracted core the leakage deck failed Newton, gmin and
@@ -197,7 +198,7 @@ The leakage bench lost its operating point with the drawn core
    0.0003, 0.0118 and 0.0001% at tt, ss_cold and ff_hot (``signoff sim
    signoff/kakvolt.toml leakage``, extracted core).
 
-Mismatch samples of trim_tc hung on the drawn core
+Mismatch samples of trim_tc hung on the drawn core (open)
    In the first crossings run with the extracted core, five of the 30
    mismatch samples of trim_tc at tt were still in gmin and source stepping
    at the start of their temperature sweep after 7 to 20 minutes. signoff
@@ -211,9 +212,10 @@ Mismatch samples of trim_tc hung on the drawn core
    start of its sweep at 25 C, and neither did a nodeset of every node from
    the solved trim point at 27 C. rshunt=1e14 in the sign-off options solved
    that sample in 78 s, but in the crossings run that followed four runs at
-   tt, the nominal one among them, hung again. The decks of trim_tc
-   now carry rshunt=1e12, which lifts VREF at the picked code by 0.36 mV at
-   tt and moves the TC by 0.01 ppm/C.
+   tt, the nominal one among them, hung again. rshunt=1e12 in the decks of
+   trim_tc (which lifts VREF at the picked code by 0.36 mV at tt) left three
+   of the 30 samples stuck, two in the code sweep at 27 C. The top level
+   keeps the core's schematic until this is solved (open).
 
 idd read before VREF had settled
    On the extracted core the 150 us power-up of the idd deck left VREF moving

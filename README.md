@@ -84,14 +84,13 @@ run` on each configuration in `signoff/`:
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, on the extracted core and the schematics of the other cells, and the circuit fault `tests/faults/cc_diode_side.patch` |
+| `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, and the circuit fault `tests/faults/cc_diode_side.patch` |
 | `signoff/kv_core.toml` | the drawn core: the kit's DRC deck, LVS against `cells/kv_core.spice`, the extraction, the row core_ripple_10k on the core alone, and the layout fault `tests/faults/q2_collector_on_c1.patch` |
 
-The top level simulates the drawn core from `build/extracted/kv_core_own.spice`,
-which `make extracted` writes from signoff's own extraction (`signoff extract`) with
-`selft=0` on each npn13G2 unit, as in the schematic, and the nets that carry no device
-tied to ground through 1e12 ohm rather than 1e15, which Newton could not solve on some
-mismatch samples. signoff matches that netlist against the schematic before it uses it.
+`make extracted` writes `build/extracted/kv_core_own.spice`, the project's copy of
+signoff's extraction of the drawn core, for the top level to simulate. The top level does
+not use it yet, because some mismatch samples of trim_tc find no operating point with it
+(see `signoff/pending`).
 
 One check has no second copy in the project, as an exception to writing our own. The
 kit's KLayout DRC deck, which signoff runs on the drawn core, checks the latch-up tie
@@ -110,7 +109,7 @@ under 1%.
     make            # the typical-corner benches and the resulting VREF
     make test       # pytest, then signoff run on every configuration in signoff/
     make layout     # build/gds/kv_core.gds from layout/kv_core.py, with KLayout's Python
-    make extracted  # the extracted core that the top level simulates
+    make extracted  # the project's copy of the extracted core
     make crossings  # the crossings of doc/crossings.rst, outside CI (over two hours)
 
 `make curvature` runs the trimmed temperature sweep at tt with the curvature branch and
