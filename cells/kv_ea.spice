@@ -29,23 +29,16 @@ XM6B IBUF G6 VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 
 * Start-up hold, pulls the second stage off while HOLD is low
 XMH G6 HOLD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
-* S4 held at VDD as well, so that XCC takes its charge while the start-up holds VO. Left
-* alone, S4 rose by about 2.5 V when the tail came up and kicked VO through XCC, and the
-* collectors reached 1.73 V at ff_hot on the 1 us ramp.
-XMHS S4 HOLD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 
-* Cascode compensation into S4, 9.7 pF with 12 kohm
-* Sized with the drawn core. Its array puts several picofarads on EQ1 and C1, a pole that
-* took pm_core to 37 degrees at tt with 5.8 pF and 50 kohm. The larger capacitor puts the
-* crossover well below that pole, and 12 kohm alone had already raised the margin to 48 degrees.
-XRZ VO CZ VSS rppd w=0.5u l=24u b=0 m=1
-XCC CZ S4 cap_cmim w=80u l=80u
+* Cascode compensation into S4, 5.8 pF with 50 kohm
+XRZ VO CZ VSS rppd w=0.5u l=96u b=0 m=1
+XCC CZ S4 cap_cmim w=62u l=62u
 * Same network from S3 to VSS. S4 follows VDD, so XCC alone would draw supply ripple
 * current into the output side. The copy on the diode side is mirrored onto S4 and cancels it.
-* XCCD keeps the 1.13 area ratio to XCC that a sweep of the earlier 62 um network found best
-* at 10 kHz.
-XRZD S3 CZD VSS rppd w=0.5u l=24u b=0 m=1
-XCCD CZD VSS cap_cmim w=85u l=85u
+* XCCD is about 1.13 times XCC. A sweep of its side from 56 to 84 um gave the best rejection
+* at 10 kHz at tt and ff_hot at 66 um; the optimum is sharp, within 2 um.
+XRZD S3 CZD VSS rppd w=0.5u l=96u b=0 m=1
+XCCD CZD VSS cap_cmim w=66u l=66u
 
 * Divider fine part, sets A near 1.196
 XRAF RAT VB VSS rppd w=1u l=18.1u b=0 m=1

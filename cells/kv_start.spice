@@ -23,14 +23,12 @@ XMI1N X SN VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
 * Release delay
 * R is reset while the bias is dead and charged by a weak PBIAS copy once it is up:
-* about a tenth of a bias unit into 0.25 pF holds HOLD low for some microseconds after the
-* bias is up, time for the core and its cascodes to settle before the second stage is let
-* go. On the 1 us ramp at ff_hot and 125 C the bias is up at 1.5 us, and with 0.12 pF HOLD
-* let go at 1.95 us, while XCC still coupled the ramp into VO.
+* about a tenth of a bias unit into 0.12 pF gives about 2.5 us to the switch point of Y,
+* time for the core and its cascodes to settle before the second stage is let go.
 XMRN R X VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 * W/L 0.1 of the 4u/4u unit
 XMRP R PBIAS VDD VDD sg13_hv_pmos w=1u l=10u ng=1
-XCR R VSS cap_cmim w=13u l=13u
+XCR R VSS cap_cmim w=9u l=9u
 * skewed 1:16 toward the NMOS, so Y switches near 0.9 V whatever the supply
 XMI2P Y R VDD VDD sg13_hv_pmos w=1u l=4u ng=1
 XMI2N Y R VSS VSS sg13_hv_nmos w=4u l=1u ng=1

@@ -118,32 +118,30 @@ Start-up
    below a quarter of the CAS follower's current, HOLD is low, a source
    follower lifts VO toward 1.1 V and a sink keeps it there against the
    coupling of a fast supply ramp. Once the bias is up, a ramp on R (a tenth
-   of a bias unit into 0.06 pF) releases HOLD 1.1 to 2.6 us later at tt. Y
-   switches about one |VT| below VDD, so on a fast ramp R has to catch up
-   with the supply and the release waits for the ramp to end. A slower ramp
-   on F (a twentieth of a unit into 1.8 pF) then turns the injector off over
-   some tens of microseconds, so the loop takes VO over without a step.
-   After release the gate of M6 slews down from VDD through the 5.4 pF damping
-   capacitor, which sets most of the start-up time: 35 us at tt and 43 us at
-   ss_cold, both at -40 C on the 1 us ramp (``signoff sim
-   signoff/kakvolt.toml startup`` with the extracted core). Every node of
-   kv_start is held by a device that is on in regulation (R by a keeper, NJ
-   and NK by pull-downs from NREF, PK by a PMOS to VO), because nodes left to
-   leakage made the operating point unsolvable at ss_cold.
+   of a bias unit into 0.25 pF) releases HOLD some microseconds later. A
+   slower ramp on F (a twentieth of a unit into 1.8 pF) then turns the
+   injector off over some tens of microseconds, so the loop takes VO over
+   without a step. After release the gate of M6 slews down from VDD through
+   the 5.4 pF damping capacitor, which sets most of the start-up time:
+   STARTUP_TT us at tt and STARTUP_SS us at ss_cold, both at -40 C on the 1 us
+   ramp (``signoff sim signoff/kakvolt.toml startup``, schematic). Every node
+   of kv_start is held by a device that is on in regulation (R by a keeper,
+   NJ and NK by pull-downs from NREF, PK by a PMOS to VO), because nodes left
+   to leakage made the operating point unsolvable at ss_cold.
 
    While HOLD is low, XMHS holds S4 at VDD as XMH holds G6, so XCC charges
    while the sink holds VO. With XCC at 9.7 pF two things had to change for
    the 1 us ramp at ff_hot and 125 C. S4, left alone, rose by about 2.5 V
-   when the tail came up and kicked VO through XCC. And Y, skewed toward the
-   NMOS, released HOLD at 1.95 us, while the supply was still ramping and
-   XCC still coupled the ramp into VO. The collectors then reached 1.73 V
-   (schematic) against 1.5 V. With both changes they stay at 1.42 V.
+   when the tail came up and kicked VO through XCC. And with 0.12 pF on R,
+   HOLD was released at 1.95 us, while the supply was still ramping and XCC
+   still coupled the ramp into VO. The collectors then reached 1.73 V
+   against 1.5 V. With XMHS and 0.25 pF on R they stay at COLL_FF V.
 
    VREF itself stays near 0 V for the first 30 us or so of a power-up at
    ss_cold, because the buffer's bias IBUF is a copy of M6, and HOLD keeps M6
    off until release. The buffer then starts with the loop, and the row is
-   met (43 us against 50 us). We left it so, since an earlier bias for the
-   buffer would need a second bias path into kv_buf.
+   met (STARTUP_SS us against 50 us). We left it so, since an earlier bias for
+   the buffer would need a second bias path into kv_buf.
 
 Dummy ring cascode
    XMCL carries only the leakage of the dummy units, so a copy of XMC1

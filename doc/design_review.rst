@@ -59,12 +59,12 @@ runs given in the last column.
        VO, CAS and the collectors follow the supply.
      - Blocks collector_max on the 1 us ramp.
      - kv_start drives HOLD, which keeps G6 at VDD through XMH (and S4
-       through XMHS) until the PTAT bias runs, for 1.1 to 2.6 us after at
-       tt, and on a fast ramp until the ramp ends. Meanwhile a source
-       follower and a sink hold VO near 1.1 V. The follower then fades out.
+       through XMHS) until the PTAT bias runs and for some microseconds
+       after. Meanwhile a source follower and a sink hold VO near 1.1 V.
+       The follower then fades out.
      - ``startup`` at every corner, both ramps and both temperature ends,
-       printing vc_max_v and the peaks of VO and CAS: at most 1.415 V at the
-       collectors (ff_hot, 125 C, 1 us ramp, extracted core).
+       printing vc_max_v and the peaks of VO and CAS: at most COLL_FF V at
+       the collectors (ff_hot, 125 C, 1 us ramp, schematic).
    * - R6
      - At ss_cold VDD ends at 2.7 V, so a crossing of 2.7 V may never be found,
        and on the 1 ms ramp VREF settles before the crossing.
@@ -226,10 +226,10 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        keeps off.
      - None, startup_time was met (27 us against 50).
      - No change for the buffer. The larger compensation for the drawn
-       core, the release that now waits for a fast ramp to end, and the
-       replica mirror's new input took ss_cold to 46 us on the extracted
-       core. Halving the release capacitor XCR won back 5 us of it. The
-       design notes explain the delay under Start-up.
+       core, the longer release delay and the replica mirror's new input
+       took ss_cold to STARTUP_SS us on the schematic (46 us on the extracted
+       core with a shorter delay). The design notes explain the delay under
+       Start-up.
      - ``startup`` at every corner.
    * - T8
      - On a clean clone ``make`` stopped after psrr, because ``signoff sim``

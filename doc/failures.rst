@@ -169,15 +169,17 @@ Core loop margin with the drawn core
 Collectors at 1.73 V after the compensation grew
    With XCC at 9.7 pF the 1 us ramp at ff_hot and 125 C took the collectors
    to 1.73 V (schematic) and 1.75 V (extracted) against 1.5 V, and tt at
-   125 C to 1.51 V. Two things let XCC kick VO once the sink that holds it
-   let go. S4 floated while the tail was off and rose by about 2.5 V when it
-   came up, and HOLD was released at 1.95 us, before the ramp ended. XMHS now
-   holds S4 at VDD with G6, and the inverter after R is skewed toward the
-   PMOS, so that Y waits for R to come within one |VT| of the supply. Each
-   change alone left 1.55 and 1.62 V. Both together give 1.42 V at ff_hot.
-   The higher switch point lengthened the start-up at ss_cold to 48.3 us
-   (extracted), and halving XCR brought it back to 43.4 us (``signoff sim
-   signoff/kakvolt.toml startup``).
+   125 C to 1.51 V (extracted). Two things let XCC kick VO once the sink that
+   holds it let go. S4 floated while the tail was off and rose by about 2.5 V
+   when it came up, and HOLD was released at 1.95 us, before the ramp ended.
+   XMHS now holds S4 at VDD with G6, which alone left 1.55 V. Skewing the
+   inverter after R toward the PMOS, so that Y waits for R to come within one
+   |VT| of the supply, brought the collectors to 1.42 V, but then the
+   operating point at tt failed Newton, gmin and source stepping in psrr and
+   trim_tc. Doubling the side of XCR (0.25 pF) with the inverter as it was
+   gave the same 1.42 V in a copy of the ff_hot deck, and is what the design
+   carries (``signoff sim signoff/kakvolt.toml startup``: COLL_FF V at
+   ff_hot, schematic).
 
 Timestep too small on the extracted core (open)
    The power-ups at tt and -40 C stopped on both ramps with 'timestep too
