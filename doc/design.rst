@@ -94,15 +94,13 @@ Input pair
 Compensation
    The cascode compensation of the plan is kept (XCC with XRZ into S4), with
    the matching XCCD and XRZD from S3 to VSS that cancel the supply current
-   which XCC draws from S4. XCCD keeps 1.13 times the area of XCC, the ratio
-   that a sweep found best when XCC was 62 um a side, and that optimum is
-   sharp (4 um either way cost 5 dB at tt or ff_hot). The cascode at S4 runs
-   at 0.5 uA, so the pole pair that XCC forms with it and the load on VO was
-   nearly undamped. Smaller M6 units and a 5.4 pF capacitor from G6 to VDD
-   damp it. The capacitor is returned to VDD, so G6 keeps following the
-   supply. XCC and XRZ were sized again on the drawn core (see "What the
-   drawn core does to the core loop" below), where the array's capacitance
-   on EQ1 and C1 adds a pole.
+   which XCC draws from S4. The cancellation is sharp: XCCD is 66 um a side
+   (1.13 times XCC), and 4 um either way costs 5 dB at tt or ff_hot. The
+   cascode at S4 runs at 0.5 uA, so the pole pair that XCC forms with it and
+   the load on VO was nearly undamped. Smaller M6 units and a 5.4 pF
+   capacitor from G6 to VDD damp it. The capacitor is returned to VDD, so G6
+   keeps following the supply. The drawn core needs a larger XCC (see "What
+   the drawn core does to the core loop" below).
 
 Where the core loop is broken
    ICONST is a copy of M6. Through Q3 and R3 it moves E, so the amplifier also
@@ -118,7 +116,7 @@ Start-up
    below a quarter of the CAS follower's current, HOLD is low, a source
    follower lifts VO toward 1.1 V and a sink keeps it there against the
    coupling of a fast supply ramp. Once the bias is up, a ramp on R (a tenth
-   of a bias unit into 0.25 pF) releases HOLD some microseconds later. A
+   of a bias unit into 0.12 pF) releases HOLD about 2.5 us later at tt. A
    slower ramp on F (a twentieth of a unit into 1.8 pF) then turns the
    injector off over some tens of microseconds, so the loop takes VO over
    without a step. After release the gate of M6 slews down from VDD through
@@ -129,15 +127,7 @@ Start-up
    NJ and NK by pull-downs from NREF, PK by a PMOS to VO), because nodes left
    to leakage made the operating point unsolvable at ss_cold.
 
-   While HOLD is low, XMHS holds S4 at VDD as XMH holds G6, so XCC charges
-   while the sink holds VO. With XCC at 9.7 pF two things had to change for
-   the 1 us ramp at ff_hot and 125 C. S4, left alone, rose by about 2.5 V
-   when the tail came up and kicked VO through XCC. And with 0.12 pF on R,
-   HOLD was released at 1.95 us, while the supply was still ramping and XCC
-   still coupled the ramp into VO. The collectors then reached 1.73 V
-   against 1.5 V. With XMHS and 0.25 pF on R they stay at COLL_FF V.
-
-   VREF itself stays near 0 V for the first 30 us or so of a power-up at
+   VREF itself stays near 0 V for the first 20 us or so of a power-up at
    ss_cold, because the buffer's bias IBUF is a copy of M6, and HOLD keeps M6
    off until release. The buffer then starts with the loop, and the row is
    met (STARTUP_SS us against 50 us). We left it so, since an earlier bias for
@@ -466,9 +456,16 @@ What the drawn core does to the core loop
    0.40 pF from EQ1 and 0.32 pF from C1 to VSS, loop_core at tt gave 71.1
    degrees on the schematic and 35.6 degrees with the extracted core. Adding
    only 0.4 pF at EQ1 and 0.33 pF at C1 to the schematic gave 34.9 degrees.
-   The compensation was therefore sized on the extracted core: XCC is 80 um a
-   side (9.7 pF) and XRZ 12 kohm, and the diode-side copy keeps its 1.13 area
-   ratio (XCCD 85 um, XRZD 12 kohm). See "Compensation" above for the margins.
+   A compensation sized on the extracted core, XCC at 80 um a side (9.7 pF)
+   and XRZ at 12 kohm with the diode-side copy at the same 1.13 area ratio
+   (XCCD 85 um, XRZD 12 kohm), gave 95.1, 65.1 and 71.0 degrees at tt,
+   ss_cold and ff_hot with the layout key. On the 1 us ramp at ff_hot it let
+   the collectors reach 1.73 V, and the start-up changes that held them to
+   1.42 V (XMHS holding S4 at VDD while HOLD is low, and a longer release
+   delay) left some operating points at ss_cold and ff_hot to ngspice's
+   transient fallback, which did not finish in ten minutes. So the design
+   keeps the schematic's compensation until the layout key lands (see the
+   failure notes).
 
 The top level on the extracted core (open)
    ``make extracted`` writes the project's own copy of signoff's extraction,

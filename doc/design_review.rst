@@ -58,10 +58,9 @@ runs given in the last column.
      - On a 1 us ramp nothing holds the gate of M6 while the tail is off, so
        VO, CAS and the collectors follow the supply.
      - Blocks collector_max on the 1 us ramp.
-     - kv_start drives HOLD, which keeps G6 at VDD through XMH (and S4
-       through XMHS) until the PTAT bias runs and for some microseconds
-       after. Meanwhile a source follower and a sink hold VO near 1.1 V.
-       The follower then fades out.
+     - kv_start drives HOLD, which keeps G6 at VDD through XMH until the
+       PTAT bias runs and for about 2.5 us after. Meanwhile a source follower
+       and a sink hold VO near 1.1 V. The follower then fades out.
      - ``startup`` at every corner, both ramps and both temperature ends,
        printing vc_max_v and the peaks of VO and CAS: at most COLL_FF V at
        the collectors (ff_hot, 125 C, 1 us ramp, schematic).
@@ -225,11 +224,8 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        reaches 2.7 V, because the buffer's bias is a copy of M6, which HOLD
        keeps off.
      - None, startup_time was met (27 us against 50).
-     - No change for the buffer. The larger compensation for the drawn
-       core, the longer release delay and the replica mirror's new input
-       took ss_cold to STARTUP_SS us on the schematic (46 us on the extracted
-       core with a shorter delay). The design notes explain the delay under
-       Start-up.
+     - No change. The replica mirror's new input took ss_cold to
+       STARTUP_SS us. The design notes explain the delay under Start-up.
      - ``startup`` at every corner.
    * - T8
      - On a clean clone ``make`` stopped after psrr, because ``signoff sim``

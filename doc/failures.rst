@@ -166,20 +166,21 @@ Core loop margin with the drawn core
    30 minutes. On signoff's extraction with selft=0 on every npn13G2 unit,
    every bench solved at all three corners without mismatch.
 
-Collectors at 1.73 V after the compensation grew
-   With XCC at 9.7 pF the 1 us ramp at ff_hot and 125 C took the collectors
-   to 1.73 V (schematic) and 1.75 V (extracted) against 1.5 V, and tt at
-   125 C to 1.51 V (extracted). Two things let XCC kick VO once the sink that
-   holds it let go. S4 floated while the tail was off and rose by about 2.5 V
-   when it came up, and HOLD was released at 1.95 us, before the ramp ended.
-   XMHS now holds S4 at VDD with G6, which alone left 1.55 V. Skewing the
-   inverter after R toward the PMOS, so that Y waits for R to come within one
-   |VT| of the supply, brought the collectors to 1.42 V, but then the
-   operating point at tt failed Newton, gmin and source stepping in psrr and
-   trim_tc. Doubling the side of XCR (0.25 pF) with the inverter as it was
-   gave the same 1.42 V in a copy of the ff_hot deck, and is what the design
-   carries (``signoff sim signoff/kakvolt.toml startup``: COLL_FF V at
-   ff_hot, schematic).
+Collectors at 1.73 V after the compensation grew (open)
+   With XCC at 9.7 pF, the compensation sized on the drawn core, the 1 us
+   ramp at ff_hot and 125 C took the collectors to 1.73 V (schematic) and
+   1.75 V (extracted) against 1.5 V, and tt at 125 C to 1.51 V (extracted).
+   Two things let XCC kick VO once the sink that holds it let go. S4 floated
+   while the tail was off and rose by about 2.5 V when it came up, and HOLD
+   was released at 1.95 us, before the ramp ended. A PMOS holding S4 at VDD
+   with G6 (XMHS) alone left 1.55 V. With it, skewing the inverter after R
+   toward the PMOS, or doubling the side of XCR, brought the collectors to
+   1.42 V. But the skewed inverter made the operating point at tt fail
+   Newton, gmin and source stepping in psrr, and with XMHS and the larger XCR
+   loop_buf at ss_cold, psrr at ff_hot and trim_span at ss_cold were still in
+   ngspice's transient fallback after ten minutes (``signoff sim
+   signoff/kakvolt.toml``, schematic). The design keeps the schematic's
+   compensation and start-up until the drawn core lands.
 
 Timestep too small on the extracted core (open)
    The power-ups at tt and -40 C stopped on both ramps with 'timestep too
@@ -281,7 +282,10 @@ Supply rejection at ss_cold through the leakage replica
    W/L of the device below it, which puts LK at 1.97 V at ss_cold. psrr_10k
    reads 36.7 dB at ss_cold, 39.8 dB at tt and 42.5 dB at ff_hot, and at
    1 kHz ss_cold is within 2.4 dB of tt. The leakage residual is within
-   0.017% at every corner.
+   0.017% at every corner. LK and LA sit far higher now, and until the
+   shared operating-point guesses held them, sample 20 of trim_span at tt
+   fell to ngspice's transient fallback and was still in it after six
+   minutes. With the two guesses it solves in 8 s.
 
 What limits psrr_10k at every corner (open)
    With the replica fixed, the same split at 10 kHz gives two large shares
