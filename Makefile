@@ -44,7 +44,7 @@ layout: build/gds/kv_core.gds
 build/gds/kv_core.gds: layout/kv_core.py
 	$(KLAYOUT_PYTHON) layout/kv_core.py
 
-# signoff's extraction of the drawn core, with self-heating off as in the schematic
+# the project's copy of signoff's extraction of the drawn core (layout/own_extraction.py)
 extracted: build/extracted/kv_core_own.spice
 
 build/extracted/kv_core_own.spice: build/gds/kv_core.gds cells/kv_core.spice layout/own_extraction.py

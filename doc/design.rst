@@ -121,7 +121,7 @@ Start-up
    injector off over some tens of microseconds, so the loop takes VO over
    without a step. After release the gate of M6 slews down from VDD through
    the 5.4 pF damping capacitor, which sets most of the start-up time:
-   STARTUP_TT us at tt and STARTUP_SS us at ss_cold, both at -40 C on the 1 us
+   26.0 us at tt and 33.9 us at ss_cold, both at -40 C on the 1 us
    ramp (``signoff sim signoff/kakvolt.toml startup``, schematic). Every node
    of kv_start is held by a device that is on in regulation (R by a keeper,
    NJ and NK by pull-downs from NREF, PK by a PMOS to VO), because nodes left
@@ -130,7 +130,7 @@ Start-up
    VREF itself stays near 0 V for the first 20 us or so of a power-up at
    ss_cold, because the buffer's bias IBUF is a copy of M6, and HOLD keeps M6
    off until release. The buffer then starts with the loop, and the row is
-   met (STARTUP_SS us against 50 us). We left it so, since an earlier bias for
+   met (33.9 us against 50 us). We left it so, since an earlier bias for
    the buffer would need a second bias path into kv_buf.
 
 Dummy ring cascode
@@ -152,9 +152,9 @@ Curvature run
    the PTAT share that the branch feeds into E, so the copy is first
    re-centred as a first-order reference would be: R2 for zero slope at mid
    range (42.5 C) and A for 1.2 V at mid code, and then trimmed as the product
-   is. It took R2's fine part from 8.95 to 25.40 um and R_A from five units and
-   18.10 um to four units and 10.28 um. After trim the box over -40 to 125 C
-   is 0.64 mV (3.25 ppm/C) with the branch and 1.69 mV (8.54 ppm/C) with R3
+   is. It took R2's fine part from 8.95 to 25.44 um and R_A from five units and
+   18.10 um to four units and 10.21 um. After trim the box over -40 to 125 C
+   is 0.67 mV (3.40 ppm/C) with the branch and 1.72 mV (8.71 ppm/C) with R3
    open. The V_BE(T) law of the kit's npn13G2 card (IS, EA, XIS, NF, TNF) with
    a PTAT current and the copy's A gives a residue of 3.44 mV, twice what the
    copy shows. The figures are from that run, which writes ``doc/curvature.csv``
@@ -199,8 +199,8 @@ the npn13G2 and rppd shifts to about +13.3 mV, and ff with slow passives to
 about -10.2 mV, which are the codes 25 and 9 of the design review (finding
 T3). Both device shifts are ln(I) terms, through the saturation current or
 through currents that scale with the rppd sheet resistance, so the trim
-removes most of them. After trim the TC is 4.36 ppm/C at ss_cold and
-4.13 ppm/C at ff_hot against 3.25 ppm/C at tt.
+removes most of them. After trim the TC is 4.85 ppm/C at ss_cold and
+4.54 ppm/C at ff_hot against 3.40 ppm/C at tt (``trim_tc`` at each corner).
 
 Where the MOS shift comes from
    We split the MOS shift at 3.3 V in scratch decks built from the header and

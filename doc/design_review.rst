@@ -62,7 +62,7 @@ runs given in the last column.
        PTAT bias runs and for about 2.5 us after. Meanwhile a source follower
        and a sink hold VO near 1.1 V. The follower then fades out.
      - ``startup`` at every corner, both ramps and both temperature ends,
-       printing vc_max_v and the peaks of VO and CAS: at most COLL_FF V at
+       printing vc_max_v and the peaks of VO and CAS: at most 1.478 V at
        the collectors (ff_hot, 125 C, 1 us ramp, schematic).
    * - R6
      - At ss_cold VDD ends at 2.7 V, so a crossing of 2.7 V may never be found,
@@ -149,8 +149,8 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - Q2 and Q1 doubled to 128 and 1024 units, Q3 and QP with them, R2
        re-centred for zero slope at mid code, and the dummy ring and the
        replica mirror re-sized for the doubled leakage.
-     - ``trim_span`` with 30 samples at tt: sigma 1.54 mV, and 1.70 mV with
-       ``--seed 2``. ``trim_tc`` at tt picks code 16 (mid code), so its
+     - ``trim_span`` with 30 samples at tt: sigma 1.55 mV (1.70 mV with
+       ``--seed 2`` before the replica mirror changed). ``trim_tc`` at tt picks code 16 (mid code), so its
        sweep at mid code shows the slope before any trim.
        ``leakage`` at 125 C on every corner.
    * - T3
@@ -182,8 +182,8 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - Misleads the design notes, no row.
      - The copy is re-centred at mid code with R2 for zero slope at 42.5 C
        and with A (dropping R_A units where its fine part runs out), then
-       trimmed as the product is. Its residue is 1.69 mV (8.54 ppm/C) against
-       0.64 mV (3.25 ppm/C) with the branch. The card's V_BE(T) law (IS, EA,
+       trimmed as the product is. Its residue is 1.72 mV (8.71 ppm/C) against
+       0.67 mV (3.40 ppm/C) with the branch. The card's V_BE(T) law (IS, EA,
        XIS, NF, TNF) with a PTAT current gives 3.44 mV, twice the copy's, and
        the difference is not yet explained.
      - ``make curvature`` on the schematic at tt, which writes
@@ -225,7 +225,7 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        keeps off.
      - None, startup_time was met (27 us against 50).
      - No change. The replica mirror's new input took ss_cold to
-       STARTUP_SS us. The design notes explain the delay under Start-up.
+       33.9 us. The design notes explain the delay under Start-up.
      - ``startup`` at every corner.
    * - T8
      - On a clean clone ``make`` stopped after psrr, because ``signoff sim``
