@@ -119,16 +119,6 @@ def make_copy():
             shutil.copy2(source, COPY / part)
     with open(ROOT / "benches" / "r3_open.patch") as patch:
         subprocess.run(["patch", "-p1", "-s"], stdin=patch, cwd=COPY, check=True)
-    drop_layout_key(COPY / "signoff" / "kakvolt.toml")
-
-
-def drop_layout_key(path):
-    """Simulate the copy's core from its schematic, since its re-centred R2 would not match the drawn core."""
-    text = path.read_text()
-    block = re.search(r'^\[\[cell\]\]\nname = "kv_core"\n(?:[a-z]+ = .*\n)+', text, re.M)
-    if block:
-        path.write_text(text[: block.start()] + text[block.end() :])
-    return bool(block)
 
 
 def drop_ra_unit(path):

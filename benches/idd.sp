@@ -3,12 +3,9 @@
 
 * The operating point is not trusted for this figure: a failed one can leave the core in
 * its dead state. The circuit is powered up on a 1 us ramp instead and the current is
-* averaged over the last 20 us of a 300 us run, once the start-up injector has faded.
-* The run is that long for the leakage replica: LK settles with a time constant near
-* 50 us on the extracted core at tt, and VREF follows it by about 0.2 mV. At 150 us
-* VREF still moved by 0.11 mV over the window.
+* averaged over the last 20 us of a 150 us run, once the start-up injector has faded.
 .param t_on=2e-6
-.param tstop=300e-6
+.param tstop=150e-6
 .param t_avg=20e-6
 vsup sup 0 pwl(0 0 1e-6 0 {t_on} {vdd})
 rsup sup vdd 10

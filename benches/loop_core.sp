@@ -33,7 +33,6 @@ cload vref 0 20p
 + v(xstart.r)={vdd} v(xstart.f)={vdd} v(xstart.y)=0 v(xstart.na)=0 v(xstart.nj)=0 v(xstart.nk)=0
 + v(xstart.pk)=1.2 v(xstart.pb1)={vdd-0.9} v(xbuf.stage1)=0.6 v(xbuf.zero)=0.6 v(c1)=1.3 v(c2)=1.3
 + v(xea.czd)={vdd-0.5} v(xea.cz)=1.2 v(xea.s3)={vdd-0.5} v(xea.s4)={vdd-0.5}
-+ v(lk)={vdd-0.5} v(xbias.la)={vdd-0.1}
 
 .control
 * If Newton fails from the guesses above, ngspice 45 falls back to a transient operating

@@ -6,4 +6,3 @@
 + v(x1.xstart.r)={vdd} v(x1.xstart.f)={vdd} v(x1.xstart.y)=0 v(x1.xstart.na)=0 v(x1.xstart.nj)=0 v(x1.xstart.nk)=0
 + v(x1.xstart.pk)=1.2 v(x1.xstart.pb1)={vdd-0.9} v(x1.xbuf.stage1)=0.6 v(x1.xbuf.zero)=0.6 v(x1.c1)=1.3 v(x1.c2)=1.3
 + v(x1.xea.czd)={vdd-0.5} v(x1.xea.cz)=1.2 v(x1.xea.s3)={vdd-0.5} v(x1.xea.s4)={vdd-0.5}
-+ v(x1.lk)={vdd-0.5} v(x1.xbias.la)={vdd-0.1}

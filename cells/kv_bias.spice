@@ -40,21 +40,12 @@ XMNF NREF NREF VSS VSS sg13_hv_nmos w=4u l=8u ng=1
 * The outputs are 2.3% short of the unit ratio (148 ring units against 1024 and 128). With their
 * bases on VSS the ring units leak about 5 pA each across the collector-base junction at 125 C,
 * against 3 pA for Q1 and Q2, whose collectors sit only 0.3 V above their bases.
-* Every gate is on LK, so LK sits one VSG below VDD and XMCL stays saturated. With the usual
-* two-diode input, LK fell to 1.15 V at ss_cold, XMCL went into triode, the ring's collectors
-* followed VDD and their capacitance reached C1 through the mirror.
-* 37 units of 0.1/10 um, long for matching
-XML0 LA LK VDD VDD sg13_hv_pmos w=3.7u l=10u ng=1
-* ten times the W/L of its mirror device, which leaves about 3 V_T across XML0 in weak inversion
-XML0C LK LK LA VDD sg13_hv_pmos w=3.7u l=1u ng=1
-* 250 units
-XML1 LB1 LK VDD VDD sg13_hv_pmos w=25.0u l=10u ng=4
-* ten times the W/L of XML1
-XML1C C1 LK LB1 VDD sg13_hv_pmos w=25.0u l=1u ng=4
-* 31 units
-XML2 LB2 LK VDD VDD sg13_hv_pmos w=3.1u l=10u ng=1
-* ten times the W/L of XML2
-XML2C C2 LK LB2 VDD sg13_hv_pmos w=3.1u l=1u ng=1
+XML0 LA LA VDD VDD sg13_hv_pmos w=3.7u l=4u ng=1
+XML0C LK LK LA VDD sg13_hv_pmos w=3.7u l=4u ng=1
+XML1 LB1 LA VDD VDD sg13_hv_pmos w=25.0u l=4u ng=4
+XML1C C1 LK LB1 VDD sg13_hv_pmos w=25.0u l=4u ng=4
+XML2 LB2 LA VDD VDD sg13_hv_pmos w=3.1u l=4u ng=1
+XML2C C2 LK LB2 VDD sg13_hv_pmos w=3.1u l=4u ng=1
 
 * R_P, 76 units for about 1 uA
 * begin generated ptat

@@ -5,34 +5,29 @@ Kakvolt is a Brokaw bandgap with a curvature branch and a unity-gain output
 buffer. The error amplifier (EA) holds equal drops of 0.5 V across R_C1 and
 R_C2, so Q2 (128 units) carries eight times the current of Q1 (1024 units) and
 the density ratio is 64. The EA output VO feeds the npn bases through the
-divider R_A/R_B, and the buffer copies VO to the VREF pin. Figures are at tt
-(3.3 V, 27 C) unless another corner is named. They are from the schematic
-unless the extracted core is named.
+divider R_A/R_B, and the buffer copies VO to the VREF pin. Every figure below
+is from the schematic at tt (3.3 V, 27 C) unless another corner is named.
 
 Operating point
 ---------------
-
-The values below are at tt, 27 C and mid code with the extracted core, at the
-end of a 300 us power-up (the leakage deck, run at 27 C with these nodes
-saved).
 
 .. list-table::
    :header-rows: 1
 
    * - Node or branch
      - Value
-   * - VO, VB, E
-     - 1.200 V, 1.002 V, 0.407 V
+   * - VO, VB, E at mid code
+     - 1.202 V, 1.005 V, 0.392 V
    * - Collectors C1, C2
-     - 1.297 V, 1.294 V
-   * - CAS, D1, LK
-     - 2.243 V, 2.793 V, 2.788 V
-   * - Q1, Q3 currents
-     - 1.11 uA, 3.19 uA (Q2 carries eight times Q1)
+     - 1.30 V
+   * - CAS
+     - 2.25 V
+   * - Q1, Q2, Q3 currents
+     - 1.1 uA, 8.8 uA, 3.2 uA
    * - Divider current (R_A + R_B = 188 kohm)
      - 6.4 uA
    * - Supply current less the load
-     - 37.3 uA (``idd``)
+     - 37 uA
 
 Cells and ports
 ---------------
@@ -96,11 +91,10 @@ Compensation
    the matching XCCD and XRZD from S3 to VSS that cancel the supply current
    which XCC draws from S4. The cancellation is sharp: XCCD is 66 um a side
    (1.13 times XCC), and 4 um either way costs 5 dB at tt or ff_hot. The
-   cascode at S4 runs at 0.5 uA, so the pole pair that XCC forms with it and
-   the load on VO was nearly undamped. Smaller M6 units and a 5.4 pF
-   capacitor from G6 to VDD damp it. The capacitor is returned to VDD, so G6
-   keeps following the supply. The drawn core needs a larger XCC (see "What
-   the drawn core does to the core loop" below).
+   cascode at S4 runs at 0.5 uA, so the pole pair
+   that XCC forms with it and the load on VO was nearly undamped. Smaller M6
+   units and a 5.4 pF capacitor from G6 to VDD damp it. The capacitor is
+   returned to VDD, so G6 keeps following the supply.
 
 Where the core loop is broken
    ICONST is a copy of M6. Through Q3 and R3 it moves E, so the amplifier also
@@ -116,35 +110,27 @@ Start-up
    below a quarter of the CAS follower's current, HOLD is low, a source
    follower lifts VO toward 1.1 V and a sink keeps it there against the
    coupling of a fast supply ramp. Once the bias is up, a ramp on R (a tenth
-   of a bias unit into 0.12 pF) releases HOLD about 2.5 us later at tt. A
-   slower ramp on F (a twentieth of a unit into 1.8 pF) then turns the
-   injector off over some tens of microseconds, so the loop takes VO over
-   without a step. After release the gate of M6 slews down from VDD through
-   the 5.4 pF damping capacitor, which sets most of the start-up time:
-   26.0 us at tt and 33.9 us at ss_cold, both at -40 C on the 1 us
-   ramp (``signoff sim signoff/kakvolt.toml startup``, schematic). Every node
-   of kv_start is held by a device that is on in regulation (R by a keeper,
-   NJ and NK by pull-downs from NREF, PK by a PMOS to VO), because nodes left
-   to leakage made the operating point unsolvable at ss_cold.
+   of a bias unit into 0.12 pF) releases HOLD about 2.5 us later. A slower
+   ramp on F (a twentieth of a unit into 1.8 pF) then turns the injector off
+   over some tens of microseconds, so the loop takes VO over without a step.
+   After release the gate of M6 slews down from VDD through the 5.4 pF damping
+   capacitor, which sets most of the start-up time: 18 us at tt and 27 us at
+   ss_cold and -40 C on the 1 us ramp (``signoff sim signoff/kakvolt.toml
+   startup``, schematic). Every node of kv_start is held by a device that is
+   on in regulation (R by a keeper, NJ and NK by pull-downs from NREF, PK by a
+   PMOS to VO), because nodes left to leakage made the operating point
+   unsolvable at ss_cold.
 
-   VREF itself stays near 0 V for the first 20 us or so of a power-up at
+   VREF itself stays near 0 V for about the first 20 us of a power-up at
    ss_cold, because the buffer's bias IBUF is a copy of M6, and HOLD keeps M6
    off until release. The buffer then starts with the loop, and the row is
-   met (33.9 us against 50 us). We left it so, since an earlier bias for
-   the buffer would need a second bias path into kv_buf.
+   met (27 us against 50 us). We left it so, since an earlier bias for the
+   buffer would need a second bias path into kv_buf.
 
 Dummy ring cascode
    XMCL carries only the leakage of the dummy units, so a copy of XMC1
    ran at a far lower VGS and left the ring's collectors at 1.50 V at 125 C.
    A 0.5/10 um device raises its VGS and holds them near the collectors of Q1.
-
-Leakage replica mirror
-   Every gate of the replica mirror is on LK, and each cascode has ten times
-   the W/L of the 10 um long device below it. LK then sits one VSG below VDD
-   (1.97 V at ss_cold), and the mirror devices keep about 3 V_T (62 mV at
-   -40 C) across them in weak inversion. A plain input of two PMOS diodes put
-   LK two VSG down, at 1.15 V at ss_cold, where XMCL ran in triode and the
-   ring's collectors followed the supply (see the failure notes).
 
 Curvature run
    ``make curvature`` runs trim_tc at tt on the schematic and again on a copy
@@ -152,9 +138,9 @@ Curvature run
    the PTAT share that the branch feeds into E, so the copy is first
    re-centred as a first-order reference would be: R2 for zero slope at mid
    range (42.5 C) and A for 1.2 V at mid code, and then trimmed as the product
-   is. It took R2's fine part from 8.95 to 25.44 um and R_A from five units and
-   18.10 um to four units and 10.21 um. After trim the box over -40 to 125 C
-   is 0.67 mV (3.40 ppm/C) with the branch and 1.72 mV (8.71 ppm/C) with R3
+   is. It took R2's fine part from 8.95 to 25.40 um and R_A from five units and
+   18.10 um to four units and 10.28 um. After trim the box over -40 to 125 C
+   is 0.64 mV (3.25 ppm/C) with the branch and 1.69 mV (8.54 ppm/C) with R3
    open. The V_BE(T) law of the kit's npn13G2 card (IS, EA, XIS, NF, TNF) with
    a PTAT current and the copy's A gives a residue of 3.44 mV, twice what the
    copy shows. The figures are from that run, which writes ``doc/curvature.csv``
@@ -199,8 +185,8 @@ the npn13G2 and rppd shifts to about +13.3 mV, and ff with slow passives to
 about -10.2 mV, which are the codes 25 and 9 of the design review (finding
 T3). Both device shifts are ln(I) terms, through the saturation current or
 through currents that scale with the rppd sheet resistance, so the trim
-removes most of them. After trim the TC is 4.85 ppm/C at ss_cold and
-4.54 ppm/C at ff_hot against 3.40 ppm/C at tt (``trim_tc`` at each corner).
+removes most of them. After trim the TC is 4.36 ppm/C at ss_cold and
+4.13 ppm/C at ff_hot against 3.25 ppm/C at tt.
 
 Where the MOS shift comes from
    We split the MOS shift at 3.3 V in scratch decks built from the header and
@@ -454,18 +440,15 @@ What the drawn core does to the core loop
 
    The core loop is very sensitive to EQ1 and C1. With the extraction's
    0.40 pF from EQ1 and 0.32 pF from C1 to VSS, loop_core at tt gave 71.1
-   degrees on the schematic and 35.6 degrees with the extracted core. Adding
-   only 0.4 pF at EQ1 and 0.33 pF at C1 to the schematic gave 34.9 degrees.
-   A compensation sized on the extracted core, XCC at 80 um a side (9.7 pF)
-   and XRZ at 12 kohm with the diode-side copy at the same 1.13 area ratio
-   (XCCD 85 um, XRZD 12 kohm), gave 95.1, 65.1 and 71.0 degrees at tt,
-   ss_cold and ff_hot with the layout key. On the 1 us ramp at ff_hot it let
-   the collectors reach 1.73 V, and the start-up changes that held them to
-   1.42 V (XMHS holding S4 at VDD while HOLD is low, and a longer release
-   delay) left some operating points at ss_cold and ff_hot to ngspice's
-   transient fallback, which did not finish in ten minutes. So the design
-   keeps the schematic's compensation until the layout key lands (see the
-   failure notes).
+   degrees on the schematic and 35.6 degrees with the extracted core (``signoff sim`` on a copy of ``signoff/kakvolt.toml``
+   that adds kv_core's layout key). Adding only 0.4 pF at EQ1 and 0.33 pF at
+   C1 to the schematic gave 34.9 degrees. A compensation sized on the
+   extracted core, XCC at 80 um a side (9.7 pF) and XRZ at 12 kohm with the
+   diode-side copy at the same 1.13 area ratio (XCCD 85 um, XRZD 12 kohm),
+   gave 95.1, 65.1 and 71.0 degrees at tt, ss_cold and ff_hot with the layout
+   key. It is not in the design yet: on the 1 us ramp at ff_hot it let the
+   collectors reach 1.73 V, and the start-up changes that held them to 1.42 V
+   cost some operating points their convergence (see the failure notes).
 
 The top level on the extracted core (open)
    ``make extracted`` writes the project's own copy of signoff's extraction,

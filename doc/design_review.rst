@@ -60,10 +60,10 @@ runs given in the last column.
      - Blocks collector_max on the 1 us ramp.
      - kv_start drives HOLD, which keeps G6 at VDD through XMH until the
        PTAT bias runs and for about 2.5 us after. Meanwhile a source follower
-       and a sink hold VO near 1.1 V. The follower then fades out.
+       and a sink hold VO near 1.1 V; the follower then fades out.
      - ``startup`` at every corner, both ramps and both temperature ends,
-       printing vc_max_v and the peaks of VO and CAS: at most 1.478 V at
-       the collectors (ff_hot, 125 C, 1 us ramp, schematic).
+       printing vc_max_v and the peaks of VO and CAS: at most 1.456 V at the
+       collectors and 1.285 V at VO (ff_hot, 125 C, 1 us ramp).
    * - R6
      - At ss_cold VDD ends at 2.7 V, so a crossing of 2.7 V may never be found,
        and on the 1 ms ramp VREF settles before the crossing.
@@ -135,11 +135,13 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        known to corrupt the ac analysis, and read 23.4 dB there, so the rail
        is not confirmed and stays out. Feeding the CAS follower from a copy
        of the bias (XRF only as a start current) gave 48.1, 33.3 and 44.6 dB
-       but raised the peak near 200 kHz to -22.6 dB at tt. The extra path at
-       ss_cold was the leakage replica mirror, which left XMCL in triode.
-       With every mirror gate on LK psrr_10k reads 39.8, 36.7 and 42.5 dB,
-       and ss_cold is within 2.4 dB of tt at 1 kHz. The design failures
-       notes record the attempts and what still limits every corner.
+       but raised the peak near 200 kHz to -22.6 dB at tt. At ss_cold the
+       rejection was 24 dB below tt from 10 Hz to 1 kHz. That path is the
+       leakage replica mirror, which leaves XMCL in triode there. With every
+       mirror gate on LK psrr_10k read 39.8, 36.7 and 42.5 dB, but the change
+       is not in the design, because trim_tc's mismatch samples did not all
+       find an operating point with it. The design failures notes record the
+       attempts.
      - ``psrr`` at every corner, writing its curve from 10 Hz to 10 MHz;
        the three rows stand in the pending list with these figures.
    * - T2
@@ -149,8 +151,8 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - Q2 and Q1 doubled to 128 and 1024 units, Q3 and QP with them, R2
        re-centred for zero slope at mid code, and the dummy ring and the
        replica mirror re-sized for the doubled leakage.
-     - ``trim_span`` with 30 samples at tt: sigma 1.55 mV (1.70 mV with
-       ``--seed 2`` before the replica mirror changed). ``trim_tc`` at tt picks code 16 (mid code), so its
+     - ``trim_span`` with 30 samples at tt: sigma 1.54 mV, and 1.70 mV with
+       ``--seed 2``. ``trim_tc`` at tt picks code 16 (mid code), so its
        sweep at mid code shows the slope before any trim.
        ``leakage`` at 125 C on every corner.
    * - T3
@@ -182,8 +184,8 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - Misleads the design notes, no row.
      - The copy is re-centred at mid code with R2 for zero slope at 42.5 C
        and with A (dropping R_A units where its fine part runs out), then
-       trimmed as the product is. Its residue is 1.72 mV (8.71 ppm/C) against
-       0.67 mV (3.40 ppm/C) with the branch. The card's V_BE(T) law (IS, EA,
+       trimmed as the product is. Its residue is 1.69 mV (8.54 ppm/C) against
+       0.64 mV (3.25 ppm/C) with the branch. The card's V_BE(T) law (IS, EA,
        XIS, NF, TNF) with a PTAT current gives 3.44 mV, twice the copy's, and
        the difference is not yet explained.
      - ``make curvature`` on the schematic at tt, which writes
@@ -197,9 +199,7 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - Open in part. Every bench now stops after its own minutes (20, and
        30 for trim_tc) with signoff's time-out message. With the drawn core
        some mismatch samples of trim_tc find no operating point, which
-       keeps the layout key out of the top level (see the failure notes),
-       and the leakage deck now reads its currents after a power-up.
-       Guesses that follow the supply and temperature did
+       keeps the layout key out of the top level (see the failure notes). Guesses that follow the supply and temperature did
        not help: with an internal rail the operating point at 125 C failed
        even from every node's settled voltage, while the same circuit solved
        at 27 C and along a dc sweep of the temperature. ngspice's transient
@@ -223,9 +223,8 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - At ss_cold VREF stays near 0 V for about 20 us after the supply
        reaches 2.7 V, because the buffer's bias is a copy of M6, which HOLD
        keeps off.
-     - None, startup_time was met (27 us against 50).
-     - No change. The replica mirror's new input took ss_cold to
-       33.9 us. The design notes explain the delay under Start-up.
+     - None, startup_time is met (27 us against 50).
+     - No change. The design notes explain the delay under Start-up.
      - ``startup`` at every corner.
    * - T8
      - On a clean clone ``make`` stopped after psrr, because ``signoff sim``

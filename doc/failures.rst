@@ -64,8 +64,8 @@ Start-up transients took tens of minutes
    The first start-up released HOLD in one step and switched its injector
    (a PMOS and 160 kohm into VO) with HOLD. On the 1 ms ramp each run took
    over 12 minutes of simulation, and the sense node sat near its threshold
-   for long stretches. kv_start now waits a few microseconds after the bias
-   is up before it releases HOLD, and fades a source-follower injector out over
+   for long stretches. kv_start now waits about 2.5 us after the bias is up
+   before it releases HOLD, and fades a source-follower injector out over
    some tens of microseconds. Each power-up takes about 30 s.
 
 Dummy ring collector at 1.50 V
@@ -152,7 +152,7 @@ Sense-node time constants on the extraction
    constants agree at tt and the corners read -61.1 and -61.2 dB (both from
    ``signoff run signoff/kv_core.toml``).
 
-Core loop margin with the drawn core
+Core loop margin with the drawn core (open)
    loop_core at tt gave 35.6 degrees with the extracted core against 71.1 on
    the schematic. The array's capacitance from EQ1 and C1 to VSS (0.40 and
    0.32 pF) accounts for it, and narrower tracks barely reduce it, so the fix
@@ -179,8 +179,8 @@ Collectors at 1.73 V after the compensation grew (open)
    Newton, gmin and source stepping in psrr, and with XMHS and the larger XCR
    loop_buf at ss_cold, psrr at ff_hot and trim_span at ss_cold were still in
    ngspice's transient fallback after ten minutes (``signoff sim
-   signoff/kakvolt.toml``, schematic). The design keeps the schematic's
-   compensation and start-up until the drawn core lands.
+   signoff/kakvolt.toml``, schematic). The design keeps its compensation and
+   start-up until the drawn core lands.
 
 Timestep too small on the extracted core (open)
    The power-ups at tt and -40 C stopped on both ramps with 'timestep too
@@ -189,42 +189,6 @@ Timestep too small on the extracted core (open)
    every node to ground, got them through, and looser charge and current
    tolerances or a tighter truncation tolerance did not. It is not in the
    startup deck while the top level runs the core's schematic.
-
-The leakage bench lost its operating point with the drawn core
-   At 125 C on the extracted core the leakage deck failed Newton, gmin and
-   source stepping at tt and ss_cold, and ngspice's transient fallback had
-   not finished after 20 minutes. 1 Tohm from every node to ground got the
-   fallback through in two minutes, but it also reaches each npn unit's inner
-   nodes, and the residual read -0.065% at tt, beyond the row's 0.05%. The
-   deck now powers the circuit up on a 1 us ramp and reads the currents at
-   200 us, once the residual moves by less than 0.005% over the last 20 us:
-   0.0003, 0.0118 and 0.0001% at tt, ss_cold and ff_hot (``signoff sim
-   signoff/kakvolt.toml leakage``, extracted core).
-
-Mismatch samples of trim_tc hung on the drawn core (open)
-   In the first crossings run with the extracted core, five of the 30
-   mismatch samples of trim_tc at tt were still in gmin and source stepping
-   at the start of their temperature sweep after 7 to 20 minutes. signoff
-   ties the 163 nets that carry no device to ground through 1e15 ohm, whose
-   1e-15 S is below ngspice's pivot tolerance. With those resistors at
-   1e12 ohm in a copy of the first sample's deck the sweep solved in 82 s
-   with no stepping, and with rshunt=1e12 on every node in 112 s, while
-   looser tolerances did not help. ``layout/own_extraction.py`` now writes
-   1e12 ohm into the project's netlist, which moves no dc solution. That
-   alone did not get the fifth sample through, which still failed at the
-   start of its sweep at 25 C, and neither did a nodeset of every node from
-   the solved trim point at 27 C. rshunt=1e14 in the sign-off options solved
-   that sample in 78 s, but in the crossings run that followed four runs at
-   tt, the nominal one among them, hung again. rshunt=1e12 in the decks of
-   trim_tc (which lifts VREF at the picked code by 0.36 mV at tt) left three
-   of the 30 samples stuck, two in the code sweep at 27 C. The top level
-   keeps the core's schematic until this is solved (open).
-
-idd read before VREF had settled
-   On the extracted core the 150 us power-up of the idd deck left VREF moving
-   by 0.11 mV over its last 20 us at tt, which the deck refuses. LK settles
-   with a time constant near 50 us there and VREF follows it by about 0.2 mV.
-   The run is now 300 us long, and idd reads 37.3 uA at tt.
 
 An internal rail did not lift ss_cold (open)
    We fed the core, the amplifier and the bias from a 2.34 V rail, a 60/2 um
@@ -270,7 +234,7 @@ loop_buf lost its operating point at ss_cold
    ss_cold it solves by gmin stepping in under two minutes with the same
    margins (76.4, 80.9 and 71.5 degrees at tt, ss_cold and ff_hot).
 
-Supply rejection at ss_cold through the leakage replica
+Supply rejection at ss_cold through the leakage replica (open)
    At ss_cold psrr_10k was 7 dB below tt, and 20 to 24 dB below it from 10 Hz
    to 1 kHz. We gave the supply pin of every device its own 0 V source from
    VDD and summed their shares of the ripple at VO. At ss_cold the leakage
@@ -282,13 +246,14 @@ Supply rejection at ss_cold through the leakage replica
    W/L of the device below it, which puts LK at 1.97 V at ss_cold. psrr_10k
    reads 36.7 dB at ss_cold, 39.8 dB at tt and 42.5 dB at ff_hot, and at
    1 kHz ss_cold is within 2.4 dB of tt. The leakage residual is within
-   0.017% at every corner. LK and LA sit far higher now, and until the
-   shared operating-point guesses held them, sample 20 of trim_span at tt
-   fell to ngspice's transient fallback and was still in it after six
-   minutes. With the two guesses it solves in 8 s.
+   0.017% at every corner (schematic, without mismatch). The change is not
+   in the design: with it, one guess set for LK and LA left sample 1 of
+   trim_tc's 30 mismatch samples at tt without an operating point for over
+   17 minutes, and the other left sample 20 stuck, so the sign-off could not
+   finish its rows.
 
 What limits psrr_10k at every corner (open)
-   With the replica fixed, the same split at 10 kHz gives two large shares
+   With the replica mirror changed as above, the same split at 10 kHz gives two large shares
    at every corner. XRF feeds supply ripple into CAS through the follower's
    1/g_m (0.19 V per volt at ss_cold), and CAS moves the collectors of Q1 and
    Q2 by the same amount. The share grows with frequency, so it is most
@@ -305,3 +270,40 @@ What limits psrr_10k at every corner (open)
    44.0 and 44.5 dB at tt, ss_cold and ff_hot (ngspice on copies of the psrr
    deck), but part of the gain is the remaining XRF share cancelling the EA
    share, so the change is not in the design.
+
+The leakage bench lost its operating point with the drawn core (open)
+   At 125 C on the extracted core the leakage deck failed Newton, gmin and
+   source stepping at tt and ss_cold, and ngspice's transient fallback had
+   not finished after 20 minutes. 1 Tohm from every node to ground got the
+   fallback through in two minutes, but it also reaches each npn unit's inner
+   nodes, and the residual read -0.065% at tt, beyond the row's 0.05%. A
+   deck that powers the circuit up on a 1 us ramp and reads the currents at
+   200 us, once the residual moves by less than 0.005% over the last 20 us,
+   read 0.0003, 0.0118 and 0.0001% at tt, ss_cold and ff_hot on the extracted
+   core. It comes in with the drawn core.
+
+Mismatch samples of trim_tc hung on the drawn core (open)
+   In the first crossings run with the extracted core, five of the 30
+   mismatch samples of trim_tc at tt were still in gmin and source stepping
+   at the start of their temperature sweep after 7 to 20 minutes. signoff
+   ties the 163 nets that carry no device to ground through 1e15 ohm, whose
+   1e-15 S is below ngspice's pivot tolerance. With those resistors at
+   1e12 ohm in a copy of the first sample's deck the sweep solved in 82 s
+   with no stepping, and with rshunt=1e12 on every node in 112 s, while
+   looser tolerances did not help. ``layout/own_extraction.py`` now writes
+   1e12 ohm into the project's netlist, which moves no dc solution. That
+   alone did not get the fifth sample through, which still failed at the
+   start of its sweep at 25 C, and neither did a nodeset of every node from
+   the solved trim point at 27 C. rshunt=1e14 in the sign-off options solved
+   that sample in 78 s, but in the crossings run that followed four runs at
+   tt, the nominal one among them, hung again. rshunt=1e12 in the decks of
+   trim_tc (which lifts VREF at the picked code by 0.36 mV at tt) left three
+   of the 30 samples stuck, two in the code sweep at 27 C. The top level
+   keeps the core's schematic until this is solved (open).
+
+idd read before VREF had settled (open)
+   On the extracted core the 150 us power-up of the idd deck left VREF moving
+   by 0.11 mV over its last 20 us at tt, which the deck refuses. LK settles
+   with a time constant near 50 us there and VREF follows it by about 0.2 mV.
+   A 300 us run read 37.3 uA at tt. The deck keeps 150 us while the top
+   level runs the core's schematic.

@@ -69,26 +69,3 @@ def test_drop_ra_unit_keeps_one(tmp_path):
     path.write_text("XRAF RAT VB VSS rppd w=1u l=18.1u b=0 m=1\nXRA_1 VO RAT VSS rppd w=1u l=20u b=0 m=1\n")
     with pytest.raises(curvature.CurvatureError, match="too few"):
         curvature.drop_ra_unit(path)
-
-
-# Layout key of the R3-open copy
-
-CONFIG_WITH_KEY = (CASES / "config_with_layout_key.toml").read_text()
-
-
-def test_drop_layout_key_leaves_the_rest(tmp_path):
-    path = tmp_path / "kakvolt.toml"
-    path.write_text(CONFIG_WITH_KEY)
-    assert curvature.drop_layout_key(path) is True
-    text = path.read_text()
-    assert "[[cell]]" not in text and "extracted" not in text
-    assert 'cells = ["kv_core", "kv_trim"]' in text
-    assert '[spice]\noptions = "reltol=1e-4"\n' in text
-
-
-def test_drop_layout_key_leaves_a_config_without_it(tmp_path):
-    path = tmp_path / "kakvolt.toml"
-    text = CONFIG_WITH_KEY.replace('name = "kv_core"', 'name = "kv_trim"')
-    path.write_text(text)
-    assert curvature.drop_layout_key(path) is False
-    assert path.read_text() == text

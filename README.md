@@ -30,37 +30,36 @@ and `doc/failures.rst` the failures met on the way.
 
 ## Results
 
-Every figure below is from the schematic (transistors, with estimated wire loads), from
-`signoff sim signoff/kakvolt.toml BENCH --corner CORNER` run for each bench at each corner
-on the design as committed here (`--samples 30` for the mismatch rows). kv_core is drawn,
-extracted and signed off on its own (see Checks), but the top-level rows still simulate its
-schematic. Start-up rows give the worst of both ramps (1 us and 1 ms) and both temperature
-ends at each corner; mismatch rows use 30 fixed-seed samples at tt.
+Every figure below is from the schematic (transistors, with estimated wire loads), from one
+whole run of `.ci/run` on a clean clone of this circuit. kv_core is drawn, extracted and
+signed off on its own (see Checks), but the top-level rows still simulate its schematic.
+Start-up rows give the worst of both ramps (1 us and 1 ms) and both temperature ends at
+each corner; mismatch rows use 30 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| TC after trim (tc_typical, tc_corners) | at most 15 (tt), 25 ppm/C | 3.40 | 4.85 | 4.54 | met, schematic |
-| TC after trim, stretch | at most 8 ppm/C | 3.40 | | | met, schematic |
-| TC after trim, worst of 30 mismatch samples | at most 40 ppm/C | 15.09 | | | met, schematic |
-| V_REF at the picked code, 27 C | 1.199 to 1.201 V | 1.19994 | 1.20001 | 1.19996 | met |
-| Untrimmed V_REF at mid code | 1.19 to 1.21 V | 1.19994 | | | met |
-| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 1.55 | | | met |
-| Trim span above mid code | at least 20 mV | 23.37 | | | met |
-| Trim span below mid code | at least 20 mV | 21.75 | | | met |
-| PSRR at 10 kHz at VREF | at least 45 dB | 39.83 | 36.65 | 42.53 | missed, pending |
-| PSRR at 10 kHz at VO (own row) | at least 45 dB | 39.79 | 36.62 | 42.38 | missed, pending |
-| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -45.9 | -44.0 | -46.8 | missed, pending |
-| Supply current less the load | at most 50 uA | 37.3 | 29.8 | 47.6 | met |
-| Start-up time to 1% | at most 50 us | 26.0 | 33.9 | 18.8 | met |
-| Settled V_REF after power-up | 1.17 to 1.23 V | 1.1991 to 1.1996 | 1.2030 to 1.2077 | 1.1949 to 1.1969 | met |
-| Highest npn13G2 collector voltage | at most 1.5 V | 1.363 | 1.270 | 1.478 | met |
-| Phase margin, core loop | at least 55 deg | 71.6 | 82.3 | 66.5 | met |
+| TC after trim (tc_typical, tc_corners) | at most 15 (tt), 25 ppm/C | 3.25 | 4.36 | 4.13 | met, schematic |
+| TC after trim, stretch | at most 8 ppm/C | 3.25 | | | met, schematic |
+| TC after trim, worst of 30 mismatch samples | at most 40 ppm/C | 17.84 | | | met, schematic |
+| V_REF at the picked code, 27 C | 1.199 to 1.201 V | 1.19995 | 1.20002 | 1.19997 | met |
+| Untrimmed V_REF at mid code | 1.19 to 1.21 V | 1.19995 | | | met |
+| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 1.54 | | | met |
+| Trim span above mid code | at least 20 mV | 23.38 | | | met |
+| Trim span below mid code | at least 20 mV | 21.76 | | | met |
+| PSRR at 10 kHz at VREF | at least 45 dB | 39.55 | 32.19 | 42.80 | missed, pending |
+| PSRR at 10 kHz at VO (own row) | at least 45 dB | 39.52 | 32.15 | 42.65 | missed, pending |
+| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -45.9 | -45.0 | -46.7 | missed, pending |
+| Supply current less the load | at most 50 uA | 37.3 | | | met |
+| Start-up time to 1% | at most 50 us | 26.0 | 29.8 | 18.8 | met |
+| Settled V_REF after power-up | 1.17 to 1.23 V | 1.1991 to 1.1997 | 1.2027 to 1.2078 | 1.1951 to 1.1970 | met |
+| Highest npn13G2 collector voltage | at most 1.5 V | 1.362 | 1.231 | 1.480 | met |
+| Phase margin, core loop | at least 55 deg | 71.6 | 83.0 | 67.0 | met |
 | Phase margin, buffer loop | at least 55 deg | 76.4 | 80.9 | 71.5 | met |
-| Leakage replica residual at 125 C (own row) | within 0.05 % | 0.0003 | 0.0118 | 0.0001 | met |
+| Leakage replica residual at 125 C (own row) | within 0.05 % | -0.013 | 0.002 | -0.015 | met |
 | Model against transistors | at most 0.5 mV | | | | not built, pending |
 
 `make curvature` shows what the curvature branch does: after trim at tt the box over -40
-to 125 C is 0.67 mV (3.40 ppm/C) with the branch and 1.72 mV (8.71 ppm/C) on a copy with R3
+to 125 C is 0.64 mV (3.25 ppm/C) with the branch and 1.69 mV (8.54 ppm/C) on a copy with R3
 left open and re-centred for zero slope at mid range (schematic, both from that run, which
 writes `doc/curvature.csv` and `doc/curvature.png`).
 
@@ -88,18 +87,13 @@ run` on each configuration in `signoff/`:
 | `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, and the circuit fault `tests/faults/cc_diode_side.patch` |
 | `signoff/kv_core.toml` | the drawn core: the kit's DRC deck, LVS against `cells/kv_core.spice`, the extraction, the row core_ripple_10k on the core alone, and the layout fault `tests/faults/q2_collector_on_c1.patch` |
 
-`make extracted` writes `build/extracted/kv_core_own.spice`, the project's copy of
-signoff's extraction of the drawn core, for the top level to simulate. The top level does
-not use it yet, because some mismatch samples of trim_tc find no operating point with it
-(see `signoff/pending`).
-
 One check has no second copy in the project, as an exception to writing our own. The
 kit's KLayout DRC deck, which signoff runs on the drawn core, checks the latch-up tie
 distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), so
 the project writes no rule script of its own for them, since it would only repeat a
 check that signoff makes.
 
-`.ci/run` on a clean clone of commit c61935d took 15 minutes on this machine's 8 cores, with the arrays
+`.ci/run` on a clean clone took 15 minutes on this machine's 8 cores, with the arrays
 doubled and the core still simulated from its schematic. Of the 83 core-minutes that the
 benches of `signoff/kakvolt.toml` took, trim_tc used 61% (30 mismatch samples at tt),
 startup 16%, trim_span 8%, psrr 5%, loop_core and loop_buf 4% each, leakage 2% and idd
@@ -109,16 +103,13 @@ under 1%.
 
     make            # the typical-corner benches and the resulting VREF
     make test       # pytest, then signoff run on every configuration in signoff/
-    make layout     # build/gds/kv_core.gds from layout/kv_core.py, with KLayout's Python
-    make extracted  # the project's copy of the extracted core
-    make crossings  # the crossings of doc/crossings.rst, outside CI (over two hours)
+    make extracted  # build/extracted/kv_core_own.spice, the project's copy of the extracted core
 
 `make curvature` runs the trimmed temperature sweep at tt with the curvature branch and
 again on a copy with R3 left open, and writes `doc/curvature.png`.
 
 The project needs ngspice 45 with the kit's OSDI models under `$PDK_ROOT/ihp-sg13g2`,
-Python 3 with numpy, pytest and matplotlib (`make curvature` and the layout plot),
-KLayout's Python (`$PYTHON_EXE`) for the layout, and `signoff`, the sign-off command
-installed on this machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
+Python 3 with numpy, pytest and matplotlib (`make curvature` and the layout plot), and `signoff`, the sign-off command installed on this
+machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, where
 each open row gives its figure and reason.
