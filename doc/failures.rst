@@ -242,10 +242,10 @@ Supply rejection at ss_cold through the leakage replica (open)
    stacked two PMOS diodes, which at 2.7 V and -40 C left LK at 1.15 V, below
    what XMCL needs. XMCL ran in triode, the 148 ring collectors followed LK
    and so VDD, and the mirror copied the current that charged them into C1.
-   Every gate of the mirror is now on LK, with each cascode at ten times the
-   W/L of the device below it, which puts LK at 1.97 V at ss_cold. psrr_10k
-   reads 36.7 dB at ss_cold, 39.8 dB at tt and 42.5 dB at ff_hot, and at
-   1 kHz ss_cold is within 2.4 dB of tt. The leakage residual is within
+   With every gate of the mirror on LK, and each cascode at ten times the
+   W/L of the device below it, LK sat at 1.97 V at ss_cold. psrr_10k read
+   36.7 dB at ss_cold, 39.8 dB at tt and 42.5 dB at ff_hot, and at 1 kHz
+   ss_cold came within 2.4 dB of tt. The leakage residual was within
    0.017% at every corner (schematic, without mismatch). The change is not
    in the design: with it, one guess set for LK and LA left sample 1 of
    trim_tc's 30 mismatch samples at tt without an operating point for over
