@@ -57,11 +57,11 @@ layout-plot: layout
 
 # A crossing's miss is written into doc/crossings.rst as a listed miss, so the run's own
 # verdict does not stop the target; a run that leaves no report does.
-crossings: netlist
+crossings: netlist layout
 	-signoff run crossings/kakvolt_crossings.toml
 	$(PYTHON) crossings/report.py
 
-curvature: netlist
+curvature:
 	$(PYTHON) benches/curvature.py
 
 clean:

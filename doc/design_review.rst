@@ -199,8 +199,8 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
      - Open in part. Every bench now stops after its own minutes (20, and
        30 for trim_tc) with signoff's time-out message. With the drawn core
        some mismatch samples of trim_tc find no operating point, which
-       keeps the layout key out of the top level (see the failure notes). Guesses that follow the supply and temperature did
-       not help: with an internal rail the operating point at 125 C failed
+       keeps the layout key out of the top level (see the failure notes).
+       Guesses that follow the supply and temperature did not help: with an internal rail the operating point at 125 C failed
        even from every node's settled voltage, while the same circuit solved
        at 27 C and along a dc sweep of the temperature. ngspice's transient
        operating point with its supply ramp on finds a point within a minute

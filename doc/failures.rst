@@ -156,7 +156,7 @@ Core loop margin with the drawn core (open)
    loop_core at tt gave 35.6 degrees with the extracted core against 71.1 on
    the schematic. The array's capacitance from EQ1 and C1 to VSS (0.40 and
    0.32 pF) accounts for it, and narrower tracks barely reduce it, so the fix
-   went into the amplifier's compensation. After the arrays were doubled the
+   belongs in the amplifier's compensation. After the arrays were doubled the
    extracted core gave 37.4 degrees at tt. XRZ at 12 kohm alone gave 48.1
    degrees, and with XCC at 80 um a side as well (the diode-side copy scaled
    to match) 95.1 degrees at tt, 65.1 at ss_cold and 71.0 at ff_hot, at a
@@ -176,10 +176,11 @@ Collectors at 1.73 V after the compensation grew (open)
    with G6 (XMHS) alone left 1.55 V. With it, skewing the inverter after R
    toward the PMOS, or doubling the side of XCR, brought the collectors to
    1.42 V. But the skewed inverter made the operating point at tt fail
-   Newton, gmin and source stepping in psrr, and with XMHS and the larger XCR
-   loop_buf at ss_cold, psrr at ff_hot and trim_span at ss_cold were still in
-   ngspice's transient fallback after ten minutes (``signoff sim
-   signoff/kakvolt.toml``, schematic). The design keeps its compensation and
+   Newton, gmin and source stepping in psrr, and with XMHS, the larger XCR
+   and the replica mirror of a later note, loop_buf at ss_cold, psrr at
+   ff_hot and trim_span at ss_cold were still in ngspice's transient
+   fallback after ten minutes (``signoff sim signoff/kakvolt.toml``,
+   schematic). Without XMHS and the larger XCR those three solved. The design keeps its compensation and
    start-up until the drawn core lands.
 
 Timestep too small on the extracted core (open)
@@ -253,13 +254,13 @@ Supply rejection at ss_cold through the leakage replica (open)
    finish its rows.
 
 What limits psrr_10k at every corner (open)
-   With the replica mirror changed as above, the same split at 10 kHz gives two large shares
-   at every corner. XRF feeds supply ripple into CAS through the follower's
+   With the replica mirror changed as above, the same split at 10 kHz gives
+   two large shares at every corner. XRF feeds supply ripple into CAS through the follower's
    1/g_m (0.19 V per volt at ss_cold), and CAS moves the collectors of Q1 and
    Q2 by the same amount. The share grows with frequency, so it is most
    likely the collector capacitances, which stand 8:1 while the currents
-   stand 1:8. It is -36.2 dB at tt and -33.4 dB at ss_cold. The load resistors, the
-   EA load mirror with XCCD and the cascode bias XMPP together give -42.2 and
+   stand 1:8. It is -36.2 dB at tt and -33.4 dB at ss_cold. The load
+   resistors, the EA load mirror with XCCD and the cascode bias XMPP together give -42.2 and
    -39.1 dB at nearly the opposite phase, so the two partly cancel. M6 with
    XCG gives -53.6 dB at tt.
 
@@ -283,7 +284,7 @@ The leakage bench lost its operating point with the drawn core (open)
    core. It comes in with the drawn core.
 
 Mismatch samples of trim_tc hung on the drawn core (open)
-   In the first crossings run with the extracted core, five of the 30
+   In a crossings run with the extracted core, five of the 30
    mismatch samples of trim_tc at tt were still in gmin and source stepping
    at the start of their temperature sweep after 7 to 20 minutes. signoff
    ties the 163 nets that carry no device to ground through 1e15 ohm, whose
