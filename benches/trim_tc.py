@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from kakvolt.measure import box_tc_ppm, nearest_code  # noqa: E402
-from kakvolt.spice import read_wrdata, run_ngspice  # noqa: E402
+from kakvolt.spice import read_wrdata, run_ngspice_until_fallback  # noqa: E402
 
 BITS = 5
 CODES = np.arange(2**BITS)
@@ -19,7 +19,6 @@ MID_CODE = 2 ** (BITS - 1)
 TARGET_V = 1.2
 TRIM_TEMP = 27.0
 TEMPS = np.arange(-40.0, 125.0 + 1.0, 5.0)
-START_TEMP = 25.0
 RECORD_TEMPS = {"m40": -40.0, "85": 85.0, "105": 105.0, "125": 125.0}
 VO_FLOOR_V = 1.0
 # A point that two sweeps solve from different starting guesses may differ by the
@@ -33,14 +32,23 @@ REPEAT_TOLERANCE_V = 20e-6
 # 'timestep too small' (trouble in xq1_1 at 15 C).
 TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-14"
 
-# In a true operating point F sits at VDD and the injector is off. A failed one falls back
-# to a short transient that leaves F low, so the gap from VDD to F is checked at every point.
+# In a true operating point F sits at VDD and the injector is off. A transient that stopped
+# before the start-up faded leaves F low, so the gap from VDD to F is checked at every point.
 STARTUP_GAP_V = 0.2
-# Where Newton fails from the nodesets, ngspice 45 falls back to a transient operating
-# point, 10 us long by default, too short for the start-up's fade. This one runs 200 us,
-# with its supply ramp off: with it on, the next analysis of the same run solved to every
-# node at zero. The gap check above rejects a run that did not settle.
-OPTRAN = "optran 1 1 1 0.5u 200u 0"
+
+# Each sweep starts at a fresh operating point, found by Newton from the nodesets. On the
+# extracted core Newton fails there for some mismatch samples while it solves at the
+# neighbouring points: tt sample 4 found none at 25 and 26 C and solved directly at 27, 28
+# and 30 C, and a temperature sweep from 27 C passed 25 C without trouble. A few samples
+# (tt samples 13 and 21) find none at 27 C at any code. Where Newton fails, ngspice falls
+# back to a transient from zero, which ran for ten minutes and more on the extracted core.
+# So each start is first tried as an operating point alone, by Newton only at each start
+# of these fixed lists, then with gmin stepping, and a run is stopped as soon as it falls
+# back; the sweeps start from the first try that did not. The lists bound the runs.
+NEWTON = "optran 1 0 0 1n 10n 0"
+GMIN_STEPPING = "optran 1 1 0 1n 10n 0"
+CODE_STARTS = (MID_CODE, MID_CODE - 2, MID_CODE + 2)
+TEMP_STARTS = (25.0, 30.0, 20.0, 35.0, 15.0)
 
 
 class BenchError(Exception):
@@ -118,22 +126,22 @@ def _save(file_name):
 # Every sweep runs in two halves that start from the nodesets at mid code or at 25 C.
 # A sweep that starts cold at code 0 fails to converge on some mismatch samples
 # (tt, seed 3), while the same sample converges from mid code down to code 0.
-def code_deck(title, body):
+def code_deck(title, body, start=CODE_STARTS[0], optran=NEWTON):
     control = [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        OPTRAN,
-        f"dc vcode {MID_CODE} {CODES[-1]} 1",
+        optran,
+        f"dc vcode {start} {CODES[-1]} 1",
         *_save("code_up.txt"),
-        f"dc vcode {MID_CODE} {CODES[0]} -1",
+        f"dc vcode {start} {CODES[0]} -1",
         *_save("code_down.txt"),
         ".endc",
     ]
     return "\n".join([f"* {title}", body, "", *control, ".end", ""])
 
 
-def temp_deck(title, body, code):
+def temp_deck(title, body, code, start=TEMP_STARTS[0], optran=NEWTON):
     # ngspice puts a swept source back to its netlist value after the sweep, so the
     # code is set with alter before the temperature sweeps and not by the repeat sweep.
     step = TEMPS[1] - TEMPS[0]
@@ -141,13 +149,13 @@ def temp_deck(title, body, code):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        OPTRAN,
+        optran,
         f"dc vcode {code} {code} 1",
         *_save("trim_point.txt"),
         f"alter vcode dc = {code}",
-        f"dc temp {START_TEMP:g} {TEMPS[-1]:g} {step:g}",
+        f"dc temp {start:g} {TEMPS[-1]:g} {step:g}",
         *_save("temp_up.txt"),
-        f"dc temp {START_TEMP:g} {TEMPS[0]:g} {-step:g}",
+        f"dc temp {start:g} {TEMPS[0]:g} {-step:g}",
         *_save("temp_down.txt"),
         ".endc",
     ]
@@ -281,14 +289,51 @@ def environment():
 
 
 def simulate(folder, name, text):
+    """Run one deck; return its log and whether an analysis fell back to a transient.
+
+    A run that falls back is stopped there, so its log ends at the fallback's note.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
-        log = run_ngspice(deck.name, folder)
+        log, notes, fallback = run_ngspice_until_fallback(deck.name, folder)
     except RuntimeError as error:
         (folder / f"{name}.log").write_text(str(error) + "\n")
         raise BenchError(str(error)) from None
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log + notes)
+    return log, fallback
+
+
+def probe_deck(title, body, code, temp, optran, trim_point=False):
+    """The operating point alone at a sweep's starting code and temperature.
+
+    With trim_point, the temperature deck's first analysis, at the code and 27 C, comes first.
+    """
+    first = [f"dc vcode {code} {code} 1"] if trim_point else []
+    control = [".control", optran, *first, f"alter vcode dc = {code}", f"option temp={temp:g}", "op", ".endc"]
+    return "\n".join([f"* {title}", body, "", *control, ".end", ""])
+
+
+def tries(starts):
+    """Every start by Newton only, then every start with gmin stepping."""
+    return [(optran, start) for optran in (NEWTON, GMIN_STEPPING) for start in starts]
+
+
+def first_direct(attempts, falls_back, what):
+    """The first (optran, start) for which falls_back is false; each is tried once, in order."""
+    for optran, start in attempts:
+        if not falls_back(optran, start):
+            return optran, start
+        how = "with gmin stepping" if optran == GMIN_STEPPING else "by Newton"
+        print(f"trim_tc: the {what} from {start:g} {how} fell back to a transient operating point", file=sys.stderr)
+    listed = ", ".join(f"{start:g}" for start in dict.fromkeys(start for _, start in attempts))
+    raise BenchError(f"the {what} fell back to a transient operating point from every start ({listed})")
+
+
+def sweep(folder, name, text, what):
+    log, fallback = simulate(folder, name, text)
+    if fallback:
+        raise BenchError(f"the {what} fell back to a transient operating point at a point after its probed start")
     return log
 
 
@@ -307,13 +352,25 @@ def run():
     body = netlist(header, cells, top, guesses)
 
     # Trim at 27 C
-    log = simulate(folder, "code_sweep", code_deck(f"trim_tc code sweep at 27 C, {where}", body))
+    def code_probe(optran, start):
+        title = f"trim_tc operating point at code {start}, 27 C, {where}"
+        return simulate(folder, "probe", probe_deck(title, body, start, TRIM_TEMP, optran))[1]
+
+    optran, start = first_direct(tries(CODE_STARTS), code_probe, "code sweep")
+    title = f"trim_tc code sweep at 27 C from code {start}, {where}"
+    log = sweep(folder, "code_sweep", code_deck(title, body, start, optran), "code sweep")
     check_temperature(log, "code sweep")
     codes, vref_codes = read_code_sweep(folder / "code_up.txt", folder / "code_down.txt", vdd)
     code, vref_trim = nearest_code(codes, vref_codes, TARGET_V)
 
     # Temperature sweep at the picked code
-    simulate(folder, "temp_sweep", temp_deck(f"trim_tc temperature sweep at code {code}, {where}", body, code))
+    def temp_probe(optran, start):
+        title = f"trim_tc operating points at code {code}, 27 C and {start:g} C, {where}"
+        return simulate(folder, "probe", probe_deck(title, body, code, start, optran, trim_point=True))[1]
+
+    optran, start = first_direct(tries(TEMP_STARTS), temp_probe, "temperature sweep")
+    title = f"trim_tc temperature sweep at code {code} from {start:g} C, {where}"
+    sweep(folder, "temp_sweep", temp_deck(title, body, code, start, optran), "temperature sweep")
     repeat = read_trim_point(folder / "trim_point.txt", code, vdd)
     if abs(repeat - vref_trim) > REPEAT_TOLERANCE_V:
         raise BenchError(

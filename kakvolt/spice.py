@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -56,13 +57,68 @@ def run_ngspice(deck_path, cwd, *, timeout=None):
     except subprocess.TimeoutExpired as error:
         raise RuntimeError(f"ngspice ran past {timeout} s on {deck_path}") from error
 
-    if result.returncode != 0:
-        tail = "\n".join((result.stderr or result.stdout).splitlines()[-10:])
-        raise RuntimeError(f"ngspice exited with {result.returncode} on {deck_path}:\n{tail}")
-    errors = error_lines(result.stdout) + error_lines(result.stderr)
+    _check(deck_path, result.returncode, result.stdout, result.stderr)
+    return result.stdout
+
+
+def _check(deck_path, returncode, stdout, stderr):
+    if returncode != 0:
+        tail = "\n".join((stderr or stdout).splitlines()[-10:])
+        raise RuntimeError(f"ngspice exited with {returncode} on {deck_path}:\n{tail}")
+    errors = error_lines(stdout) + error_lines(stderr)
     if errors:
         raise RuntimeError(f"ngspice reported errors on {deck_path}:\n" + "\n".join(errors))
-    return result.stdout
+
+
+def run_ngspice_until_fallback(deck_path, cwd):
+    """Run ngspice -b on a deck in cwd, and stop it where it falls back to a transient.
+
+    Returns stdout, stderr and whether it fell back. A run that fell back is stopped
+    at the note that starts the transient, so its stdout and stderr end there and
+    are not checked for errors; the caller sets its results aside.
+    """
+    try:
+        process = subprocess.Popen(
+            ["ngspice", "-b", str(deck_path)],
+            cwd=cwd,
+            stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.PIPE,
+            text=True,
+            errors="replace",
+        )
+    except FileNotFoundError as error:
+        raise RuntimeError(f"cannot start ngspice in {cwd}: {error}") from error
+    stdout = []
+    reader = threading.Thread(target=lambda: stdout.append(process.stdout.read()))
+    reader.start()
+    stderr = []
+    fallback = False
+    for line in process.stderr:
+        stderr.append(line)
+        if fell_back(line):
+            fallback = True
+            process.kill()
+            break
+    process.wait()
+    reader.join()
+    process.stdout.close()
+    process.stderr.close()
+    stdout, stderr = "".join(stdout), "".join(stderr)
+    if not fallback:
+        _check(deck_path, process.returncode, stdout, stderr)
+    return stdout, stderr, fallback
+
+
+# Where Newton, and gmin and source stepping if they are on, find no operating point,
+# ngspice runs a transient from zero instead and writes this note to stderr. Its end is
+# taken as the operating point whether or not the circuit settled.
+_FALLBACK_NOTE = re.compile(r"^\s*Note: Transient op started", re.MULTILINE)
+
+
+def fell_back(notes):
+    """Whether ngspice took an operating point from its transient fallback."""
+    return bool(_FALLBACK_NOTE.search(notes))
 
 
 # Reading

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from kakvolt.measure import phase_margin, tian_from_runs
-from kakvolt.spice import error_lines, read_prints, read_wrdata, run_ngspice
+from kakvolt.spice import error_lines, fell_back, read_prints, read_wrdata, run_ngspice, run_ngspice_until_fallback
 
 CASES = Path(__file__).parent / "cases"
 
@@ -263,3 +263,41 @@ def test_tian_against_ngspice(tmp_path):
     pm, f_cross = phase_margin(freq, loop)
     assert pm == pytest.approx(expected_pm, abs=0.5)
     assert f_cross == pytest.approx(w / (2 * math.pi), rel=0.01)
+
+
+# The transient fallback of the operating point
+
+def test_fell_back_reads_the_note():
+    assert fell_back("Note: Starting dynamic gmin stepping\nNote: Transient op started\n")
+    assert not fell_back("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert not fell_back("")
+
+
+@pytest.mark.parametrize("optran, falls_back", [("optran 1 0 0 1n 10n 0", False), ("optran 0 0 0 1n 10n 0", True)])
+def test_run_until_fallback_reports_it(tmp_path, optran, falls_back):
+    # with no Newton iteration, no gmin and no source stepping, only the transient is left
+    run_folder = _run_folder(tmp_path)
+    deck = _write(run_folder, "fallback.cir", DIVIDER.format(extra="").replace(".control\n", f".control\n{optran}\n"))
+    stdout, notes, fallback = run_ngspice_until_fallback(deck, run_folder)
+    assert fallback is falls_back and fell_back(notes) is falls_back
+    if not falls_back:
+        assert read_prints(stdout)["v(out)"] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_run_until_fallback_stops_the_transient(tmp_path):
+    # a fallback transient of 1 s in 1 ps steps would run for hours; the run stops at its note
+    run_folder = _run_folder(tmp_path)
+    text = DIVIDER.format(extra="").replace(".control\n", ".control\noptran 0 0 0 1p 1 0\n")
+    deck = _write(run_folder, "long_fallback.cir", text)
+    _, notes, fallback = run_ngspice_until_fallback(deck, run_folder)
+    assert fallback and notes.rstrip().endswith("Transient op started")
+
+
+def test_run_until_fallback_raises_on_errors(tmp_path):
+    run_folder = _run_folder(tmp_path)
+    deck = _write(run_folder, "bad.cir", DIVIDER.format(extra="print v(nope)"))
+    with pytest.raises(RuntimeError, match="not available"):
+        run_ngspice_until_fallback(deck, run_folder)
+    deck = _write(run_folder, "include.cir", "* missing include\n.include nokit.lib\nR1 a 0 1k\n.op\n.end\n")
+    with pytest.raises(RuntimeError, match="exited with"):
+        run_ngspice_until_fallback(deck, run_folder)

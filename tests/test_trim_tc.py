@@ -298,3 +298,74 @@ def test_script_fails_outside_signoff(tmp_path):
     assert done.returncode != 0
     assert done.stderr.startswith("error: trim_tc:")
     assert "=" not in done.stdout
+
+
+# Starting points and the transient fallback
+
+def test_decks_start_where_asked(tmp_path):
+    code = trim_tc.code_deck("c", "", start=14)
+    assert "\ndc vcode 14 31 1\n" in code and "\ndc vcode 14 0 -1\n" in code
+    temp = trim_tc.temp_deck("t", "", CODE, start=30.0, optran=trim_tc.GMIN_STEPPING)
+    assert "\ndc temp 30 125 5\n" in temp and "\ndc temp 30 -40 -5\n" in temp
+    # by Newton alone unless asked, so a failed Newton falls back at once
+    assert "\noptran 1 0 0 1n 10n 0\n" in code and "\noptran 1 1 0 1n 10n 0\n" in temp
+
+
+def test_starts_lie_on_the_sweeps():
+    assert len(set(trim_tc.CODE_STARTS)) == len(trim_tc.CODE_STARTS)
+    assert set(trim_tc.CODE_STARTS) <= set(trim_tc.CODES.tolist())
+    assert len(set(trim_tc.TEMP_STARTS)) == len(trim_tc.TEMP_STARTS)
+    assert all(np.any(np.abs(trim_tc.TEMPS - start) < 1e-9) for start in trim_tc.TEMP_STARTS)
+    assert trim_tc.CODE_STARTS[0] == 16 and trim_tc.TEMP_STARTS[0] == 25.0
+
+
+def test_probe_decks():
+    probe = trim_tc.probe_deck("p", "", 14, 30.0, trim_tc.NEWTON)
+    assert "\n.control\noptran 1 0 0 1n 10n 0\nalter vcode dc = 14\noption temp=30\nop\n.endc\n" in probe
+    probe = trim_tc.probe_deck("p", "", 18, 25.0, trim_tc.GMIN_STEPPING, trim_point=True)
+    assert "\noptran 1 1 0 1n 10n 0\ndc vcode 18 18 1\nalter vcode dc = 18\noption temp=25\nop\n" in probe
+
+
+def test_tries_take_newton_first():
+    assert trim_tc.tries((25.0, 30.0)) == [
+        (trim_tc.NEWTON, 25.0), (trim_tc.NEWTON, 30.0), (trim_tc.GMIN_STEPPING, 25.0), (trim_tc.GMIN_STEPPING, 30.0)
+    ]
+
+
+def test_first_direct_takes_the_first_try_that_does_not_fall_back():
+    tried = []
+
+    def falls_back(optran, start):
+        tried.append((optran, start))
+        return optran == trim_tc.NEWTON or start == 25.0
+
+    attempts = trim_tc.tries((25.0, 30.0, 20.0))
+    assert trim_tc.first_direct(attempts, falls_back, "temperature sweep") == (trim_tc.GMIN_STEPPING, 30.0)
+    assert [start for _, start in tried] == [25.0, 30.0, 20.0, 25.0, 30.0]
+    # in the other order the first start wins at once
+    tried.clear()
+    attempts = [(trim_tc.GMIN_STEPPING, 30.0), (trim_tc.NEWTON, 25.0)]
+    assert trim_tc.first_direct(attempts, falls_back, "temperature sweep") == (trim_tc.GMIN_STEPPING, 30.0)
+    assert len(tried) == 1
+
+
+def test_first_direct_fails_when_every_try_falls_back():
+    tried = []
+
+    def falls_back(optran, start):
+        tried.append(start)
+        return True
+
+    with pytest.raises(trim_tc.BenchError, match=r"every start \(16, 14\)"):
+        trim_tc.first_direct(trim_tc.tries((16, 14)), falls_back, "code sweep")
+    assert tried == [16, 14, 16, 14]
+
+
+@pytest.mark.parametrize("fallback", [False, True])
+def test_sweep_fails_on_a_later_fallback(tmp_path, monkeypatch, fallback):
+    monkeypatch.setattr(trim_tc, "simulate", lambda folder, name, text: ("log text", fallback))
+    if fallback:
+        with pytest.raises(trim_tc.BenchError, match="after its probed start"):
+            trim_tc.sweep(tmp_path, "code_sweep", "deck", "code sweep")
+    else:
+        assert trim_tc.sweep(tmp_path, "code_sweep", "deck", "code sweep") == "log text"
