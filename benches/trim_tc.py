@@ -141,18 +141,27 @@ def code_deck(title, body, start=CODE_STARTS[0], optran=NEWTON):
     return "\n".join([f"* {title}", body, "", *control, ".end", ""])
 
 
-def temp_deck(title, body, code, start=TEMP_STARTS[0], optran=NEWTON):
+def trim_path(start, code):
+    """The dc line from the code sweep's start to the picked code, the way the code sweep went."""
+    return f"dc vcode {start} {code} {1 if code >= start else -1}"
+
+
+def temp_deck(title, body, code, start=TEMP_STARTS[0], optran=NEWTON, trim_from=(NEWTON, CODE_STARTS[0])):
+    # The trim point is reached from the code sweep's start as the code sweep reached it,
+    # with the same operating-point method, so that it repeats the code sweep's value.
     # ngspice puts a swept source back to its netlist value after the sweep, so the
-    # code is set with alter before the temperature sweeps and not by the repeat sweep.
+    # code is set with alter before the temperature sweeps.
+    trim_optran, trim_start = trim_from
     step = TEMPS[1] - TEMPS[0]
     control = [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        optran,
-        f"dc vcode {code} {code} 1",
+        trim_optran,
+        trim_path(trim_start, code),
         *_save("trim_point.txt"),
         f"alter vcode dc = {code}",
+        optran,
         f"dc temp {start:g} {TEMPS[-1]:g} {step:g}",
         *_save("temp_up.txt"),
         f"dc temp {start:g} {TEMPS[0]:g} {-step:g}",
@@ -223,13 +232,16 @@ def read_code_sweep(up_path, down_path, vdd):
     return data["v-sweep"], data["vref"]
 
 
-def read_trim_point(path, code, vdd):
+def read_trim_point(path, code, vdd, start=None):
+    """V_REF at the picked code, the last point of the path from the code sweep's start."""
+    start = code if start is None else start
     data = _read(path, "v-sweep")
-    check_scale(data["v-sweep"], np.array([float(code)]), "trim point")
+    step = 1 if code >= start else -1
+    check_scale(data["v-sweep"], np.arange(start, code + step, step, dtype=float), "trim point")
     check_vo(data["v-sweep"], data["vo"], "trim point")
     check_startup_off(data["v-sweep"], data["fgap"], "trim point")
     check_pins(data["v-sweep"], data, vdd, "trim point")
-    return float(data["vref"][0])
+    return float(data["vref"][-1])
 
 
 def read_temp_sweep(up_path, down_path, code, vdd):
@@ -304,13 +316,9 @@ def simulate(folder, name, text):
     return log, fallback
 
 
-def probe_deck(title, body, code, temp, optran, trim_point=False):
-    """The operating point alone at a sweep's starting code and temperature.
-
-    With trim_point, the temperature deck's first analysis, at the code and 27 C, comes first.
-    """
-    first = [f"dc vcode {code} {code} 1"] if trim_point else []
-    control = [".control", optran, *first, f"alter vcode dc = {code}", f"option temp={temp:g}", "op", ".endc"]
+def probe_deck(title, body, code, temp, optran):
+    """The operating point alone at a sweep's starting code and temperature."""
+    control = [".control", optran, f"alter vcode dc = {code}", f"option temp={temp:g}", "op", ".endc"]
     return "\n".join([f"* {title}", body, "", *control, ".end", ""])
 
 
@@ -356,22 +364,23 @@ def run():
         title = f"trim_tc operating point at code {start}, 27 C, {where}"
         return simulate(folder, "probe", probe_deck(title, body, start, TRIM_TEMP, optran))[1]
 
-    optran, start = first_direct(tries(CODE_STARTS), code_probe, "code sweep")
-    title = f"trim_tc code sweep at 27 C from code {start}, {where}"
-    log = sweep(folder, "code_sweep", code_deck(title, body, start, optran), "code sweep")
+    code_optran, code_start = first_direct(tries(CODE_STARTS), code_probe, "code sweep")
+    title = f"trim_tc code sweep at 27 C from code {code_start}, {where}"
+    log = sweep(folder, "code_sweep", code_deck(title, body, code_start, code_optran), "code sweep")
     check_temperature(log, "code sweep")
     codes, vref_codes = read_code_sweep(folder / "code_up.txt", folder / "code_down.txt", vdd)
     code, vref_trim = nearest_code(codes, vref_codes, TARGET_V)
 
     # Temperature sweep at the picked code
     def temp_probe(optran, start):
-        title = f"trim_tc operating points at code {code}, 27 C and {start:g} C, {where}"
-        return simulate(folder, "probe", probe_deck(title, body, code, start, optran, trim_point=True))[1]
+        title = f"trim_tc operating point at code {code}, {start:g} C, {where}"
+        return simulate(folder, "probe", probe_deck(title, body, code, start, optran))[1]
 
     optran, start = first_direct(tries(TEMP_STARTS), temp_probe, "temperature sweep")
     title = f"trim_tc temperature sweep at code {code} from {start:g} C, {where}"
-    sweep(folder, "temp_sweep", temp_deck(title, body, code, start, optran), "temperature sweep")
-    repeat = read_trim_point(folder / "trim_point.txt", code, vdd)
+    deck = temp_deck(title, body, code, start, optran, trim_from=(code_optran, code_start))
+    sweep(folder, "temp_sweep", deck, "temperature sweep")
+    repeat = read_trim_point(folder / "trim_point.txt", code, vdd, start=code_start)
     if abs(repeat - vref_trim) > REPEAT_TOLERANCE_V:
         raise BenchError(
             f"code {code} gives {vref_trim:.6f} V in the code sweep but {repeat:.6f} V in the "

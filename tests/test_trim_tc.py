@@ -243,7 +243,8 @@ def test_decks_hold_both_sweeps(tmp_path):
     temp = trim_tc.temp_deck("trim_tc temperature sweep", body, CODE)
     assert code.startswith("* trim_tc code sweep\n") and code.rstrip().endswith(".end")
     assert "\ndc vcode 16 31 1\n" in code and "\ndc vcode 16 0 -1\n" in code
-    assert "\nalter vcode dc = 18\ndc temp 25 125 5\n" in temp and "\ndc temp 25 -40 -5\n" in temp
+    assert "\ndc vcode 16 18 1\n" in temp and "\nalter vcode dc = 18\noptran 1 0 0 1n 10n 0\ndc temp 25 125 5\n" in temp
+    assert "\ndc temp 25 -40 -5\n" in temp
     # Both decks share the netlist text, so a mismatch sample draws the same devices in both
     assert code.split(".control")[0].split("\n", 1)[1] == temp.split(".control")[0].split("\n", 1)[1]
     for line in ("vsup sup 0 {vdd}", "rsup sup vdd 10", "rt0 p0 trim0 1k", "rload vref 0 240k", "cload vref 0 20p"):
@@ -319,11 +320,44 @@ def test_starts_lie_on_the_sweeps():
     assert trim_tc.CODE_STARTS[0] == 16 and trim_tc.TEMP_STARTS[0] == 25.0
 
 
-def test_probe_decks():
+def test_probe_deck():
     probe = trim_tc.probe_deck("p", "", 14, 30.0, trim_tc.NEWTON)
     assert "\n.control\noptran 1 0 0 1n 10n 0\nalter vcode dc = 14\noption temp=30\nop\n.endc\n" in probe
-    probe = trim_tc.probe_deck("p", "", 18, 25.0, trim_tc.GMIN_STEPPING, trim_point=True)
-    assert "\noptran 1 1 0 1n 10n 0\ndc vcode 18 18 1\nalter vcode dc = 18\noption temp=25\nop\n" in probe
+
+
+def test_trim_point_follows_the_code_sweep():
+    assert trim_tc.trim_path(16, 19) == "dc vcode 16 19 1"
+    assert trim_tc.trim_path(16, 13) == "dc vcode 16 13 -1"
+    assert trim_tc.trim_path(16, 16) == "dc vcode 16 16 1"
+    temp = trim_tc.temp_deck("t", "", 13, start=30.0, optran=trim_tc.NEWTON, trim_from=(trim_tc.GMIN_STEPPING, 14))
+    lines = temp.splitlines()
+    at = lines.index("dc vcode 14 13 -1")
+    assert lines[at - 1] == trim_tc.GMIN_STEPPING
+    assert lines.index("alter vcode dc = 13") < lines.index(trim_tc.NEWTON) < lines.index("dc temp 30 125 5")
+
+
+def _trim_path_file(tmp_path, codes, vrefs):
+    rows = ["v-sweep vref vo fgap p4 p3 p2 p1 p0"]
+    for code, vref in zip(codes, vrefs):
+        pins = " ".join(f"{level:g}" for level in trim_tc.pin_levels(code, VDD))
+        rows.append(f"{code:g} {vref:.9f} {vref + 0.0005:.9f} 1e-08 {pins}")
+    path = tmp_path / "trim_point.txt"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("start, code", [(16, 18), (18, 16)])
+def test_read_trim_point_takes_the_end_of_the_path(tmp_path, start, code):
+    step = 1 if code >= start else -1
+    codes = list(range(start, code + step, step))
+    vrefs = [1.2 + 0.0015 * (c - 16) for c in codes]
+    path = _trim_path_file(tmp_path, codes, vrefs)
+    assert trim_tc.read_trim_point(path, code, VDD, start=start) == pytest.approx(1.2 + 0.0015 * (code - 16), abs=1e-9)
+    # a path that does not end at the code, or did not start at the code sweep's start, fails
+    with pytest.raises(trim_tc.BenchError, match="trim point"):
+        trim_tc.read_trim_point(path, code + step, VDD, start=start)
+    with pytest.raises(trim_tc.BenchError, match="trim point"):
+        trim_tc.read_trim_point(path, code, VDD, start=start - step)
 
 
 def test_tries_take_newton_first():
