@@ -464,14 +464,36 @@ The top level on the extracted core (open)
    matches the copy against the schematic before it uses it.
 
    With that netlist as kv_core's layout key, every bench ran at tt, ss_cold
-   and ff_hot (figures in the failure notes), but some of the 30 mismatch
-   samples of trim_tc at tt found no operating point, and each such run only
-   ends at the bench's 30 minutes. The 1e12 ohm on the floating nets got one
-   of two stuck samples through. A shunt of 1e12 ohm on every node got both
-   through but left three others of the 30 stuck. A nodeset of every node
-   from the solved trim point, and looser tolerances, got none through. Until
-   every sample solves, ``signoff/kakvolt.toml`` keeps the core's schematic,
-   and the item stands in the pending list.
+   and ff_hot with the schematic's compensation (figures in the failure
+   notes), but some of the 30 mismatch samples of trim_tc at tt found no
+   operating point. The cause is Newton at the fresh operating point that
+   starts each sweep: it fails for some samples at some points and solves at
+   their neighbours (tt sample 4 at 25 and 26 C but not at 27, 28 or 30 C;
+   samples 13 and 21 at 27 C at every code), while a sweep that runs on
+   through those points passes them. Gmin stepping restarts from zero rather
+   than from the nodesets, and the transient fallback ran for ten minutes and
+   more. trim_tc therefore tries each sweep's start as an operating point
+   alone, by Newton only and then with gmin stepping, over fixed lists of
+   starting codes and temperatures, stops any run at the note that starts the
+   transient fallback, and reaches the trim point from the code sweep's start
+   as the code sweep did. With it all 30 samples at tt solved on the extracted
+   core (13.2 ppm/C at worst, 13.5 minutes on six cores; ``signoff sim
+   signoff/kakvolt.toml trim_tc --corner tt --samples 30`` in a working copy
+   with the layout key).
+
+   What still keeps the key out is the core loop. The array puts 0.40 pF from
+   EQ1 and 0.32 pF from C1 to VSS, mostly inside the kit's npn13G2 cell, and
+   with them the loop gain at tt lies within 5 dB of unity from 200 kHz to
+   1 MHz, with its phase near -148 degrees at 200 kHz, so the margin depends
+   on where in that plateau it crosses (37.4 degrees with the schematic's
+   compensation; removing either capacitance alone gave 55.8 or 52.7 degrees;
+   ``loop_core`` at tt by hand on copies of the extracted deck). The larger
+   compensation of the failure notes gives the margin, but with it loop_core
+   at ss_cold finds no operating point (Newton and gmin stepping meet a
+   singular matrix at the kit's rppd units), and the start-up lets the
+   collectors reach 1.51 V at ff_hot and 125 C. Until those are solved,
+   ``signoff/kakvolt.toml`` keeps the core's schematic, and the item stands in
+   the pending list.
 
 Measured results
 ----------------

@@ -197,10 +197,16 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        for 30 minutes.
      - A crossing can stall a run without a verdict.
      - Open in part. Every bench now stops after its own minutes (20, and
-       30 for trim_tc) with signoff's time-out message. With the drawn core
-       some mismatch samples of trim_tc find no operating point, which
-       keeps the layout key out of the top level (see the failure notes).
-       Guesses that follow the supply and temperature did not help: with an internal rail the operating point at 125 C failed
+       30 for trim_tc) with signoff's time-out message. trim_tc tries each
+       sweep's start as an operating point alone, by Newton and then with
+       gmin stepping, over fixed lists of starting codes and temperatures,
+       and stops a run where it falls back to a transient; with it all 30
+       mismatch samples at tt solve on the extracted core as on the
+       schematic. The decks cannot stop ngspice at its fallback, and with
+       the drawn core's compensation loop_core at ss_cold still finds no
+       operating point (see the failure notes), which keeps the layout key
+       out of the top level. Guesses that follow the supply and
+       temperature did not help: with an internal rail the operating point at 125 C failed
        even from every node's settled voltage, while the same circuit solved
        at 27 C and along a dc sweep of the temperature. ngspice's transient
        operating point with its supply ramp on finds a point within a minute
@@ -210,7 +216,10 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        sf_cold_lv, loop_core at fs_hot_lv, loop_buf at ss_cold_hv and
        ss_hot_lv).
      - ``signoff sim crossings/kakvolt_crossings.toml`` with psrr,
-       loop_core, loop_buf, trim_tc and startup at the seven crossings.
+       loop_core, loop_buf, trim_tc and startup at the seven crossings;
+       ``signoff sim signoff/kakvolt.toml trim_tc`` with 30 samples at tt
+       on the extracted core and on the schematic; the tests of trim_tc's
+       starts and of the stop at the fallback.
    * - T6
      - The pending list planned a rule script for LU.b and the wide-metal
        spacing rules, which the kit's KLayout deck already checks when

@@ -180,8 +180,13 @@ Collectors at 1.73 V after the compensation grew (open)
    and the replica mirror of a later note, loop_buf at ss_cold, psrr at
    ff_hot and trim_span at ss_cold were still in ngspice's transient
    fallback after ten minutes (``signoff sim signoff/kakvolt.toml``,
-   schematic). Without XMHS and the larger XCR those three solved. The design keeps its compensation and
-   start-up until the drawn core lands.
+   schematic). Without XMHS and the larger XCR those three solved. On the
+   extracted core with the new compensation and XMHS alone the 1 us ramp at
+   ff_hot gave 1.513 V at 125 C and 1.413 V at -40 C, and the 1 ms ramp at
+   125 C stopped on 'timestep too small' at the first Q1 unit
+   (``signoff sim signoff/kakvolt.toml startup --corner ff_hot`` with the
+   layout key). The design keeps its compensation and start-up until the
+   drawn core lands.
 
 Timestep too small on the extracted core (open)
    The power-ups at tt and -40 C stopped on both ramps with 'timestep too
@@ -283,24 +288,39 @@ The leakage bench lost its operating point with the drawn core (open)
    read 0.0003, 0.0118 and 0.0001% at tt, ss_cold and ff_hot on the extracted
    core. It comes in with the drawn core.
 
-Mismatch samples of trim_tc hung on the drawn core (open)
+Mismatch samples of trim_tc hung on the drawn core
    In a crossings run with the extracted core, five of the 30
    mismatch samples of trim_tc at tt were still in gmin and source stepping
-   at the start of their temperature sweep after 7 to 20 minutes. signoff
-   ties the 163 nets that carry no device to ground through 1e15 ohm, whose
-   1e-15 S is below ngspice's pivot tolerance. With those resistors at
-   1e12 ohm in a copy of the first sample's deck the sweep solved in 82 s
-   with no stepping, and with rshunt=1e12 on every node in 112 s, while
-   looser tolerances did not help. ``layout/own_extraction.py`` now writes
-   1e12 ohm into the project's netlist, which moves no dc solution. That
-   alone did not get the fifth sample through, which still failed at the
-   start of its sweep at 25 C, and neither did a nodeset of every node from
-   the solved trim point at 27 C. rshunt=1e14 in the sign-off options solved
-   that sample in 78 s, but in the crossings run that followed four runs at
-   tt, the nominal one among them, hung again. rshunt=1e12 in the decks of
-   trim_tc (which lifts VREF at the picked code by 0.36 mV at tt) left three
-   of the 30 samples stuck, two in the code sweep at 27 C. The top level
-   keeps the core's schematic until this is solved (open).
+   at the start of their temperature sweep after 7 to 20 minutes. Tying the
+   163 device-free nets through 1e12 ohm instead of signoff's 1e15 got one of
+   them through (``layout/own_extraction.py`` keeps that); rshunt of 1e12 or
+   1e14 ohm on every node, a nodeset of every node from the solved trim
+   point, and looser tolerances each left some stuck. The cause is Newton at
+   the fresh operating point that starts each sweep: for tt sample 4 it failed
+   at 25 and 26 C and solved directly at 27, 28 and 30 C, while a temperature
+   sweep from 27 C passed 25 C in a few Newton steps; samples 13 and 21 failed
+   at 27 C at every code, and gmin stepping solved them. Dynamic gmin stepping
+   starts from zero rather than from the nodesets, and ngspice's transient
+   fallback ran for ten minutes and more, even when given 10 ns. Fix: trim_tc
+   tries each sweep's start as an operating point alone, by Newton only over
+   fixed lists of starting codes (16, 14, 18) and temperatures (25, 30, 20,
+   35, 15 C) and then the same with gmin stepping, stops a run at the note
+   that starts the transient fallback, and reaches the trim point from the
+   code sweep's start. All 30 samples at tt then solved on the extracted core
+   (13.5 minutes on six cores) and all 33 runs on the schematic gave the
+   figures of the sign-off before (``signoff sim signoff/kakvolt.toml
+   trim_tc``, with and without the layout key in a working copy). On the
+   schematic too three samples needed gmin stepping at 27 C.
+
+Singular matrices in the rppd units at a fresh operating point (open)
+   With the layout key and the drawn core's compensation (XCC 80 um, XRZ
+   12 kohm, and XMHS), loop_core at ss_cold found no operating point: Newton
+   and dynamic and true gmin stepping met singular matrices at inner nodes of
+   the kit's rppd units (the divider's ra_4, the buffer's XR1, XRZ), and the
+   transient fallback's end gave a loop gain that was not real at 10 Hz.
+   Guesses for LK, EQ1 and CD did not change it (by hand on copies of the
+   deck, ``signoff sim signoff/kakvolt.toml loop_core``). The same runs gave
+   95.1 degrees at tt and 71.0 at ff_hot.
 
 idd read before VREF had settled (open)
    On the extracted core the 150 us power-up of the idd deck left VREF moving
