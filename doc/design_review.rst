@@ -174,9 +174,9 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        change.
      - ``trim_tc`` at every corner (rows vref_trimmed and tc_mismatch), and
        ``signoff sim crossings/kakvolt_crossings.toml trim_tc`` at the seven
-       crossings. The 30-sample rows at ss_cold and ff_hot of ``make
-       crossings`` have not been run. ``trim_span`` with one kit corner at a
-       time at 27 C.
+       crossings. In the crossings record (``make crossings``) every one of
+       the 30 mismatch samples at ss_cold and at ff_hot trims into 1.19924
+       to 1.20072 V. ``trim_span`` with one kit corner at a time at 27 C.
    * - T4
      - ``make curvature`` compared the design with a copy whose R3 was open but
        not re-centred, so the copy showed a 134 ppm/C slope rather than the
@@ -215,7 +215,11 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        found no operating point within 10 minutes (psrr at ss_hot_lv and
        sf_cold_lv, loop_core at fs_hot_lv, loop_buf at ss_cold_hv and
        ss_hot_lv).
-     - ``signoff sim crossings/kakvolt_crossings.toml`` with psrr,
+     - ``make crossings`` (the crossings record), where psrr gave no value
+       at 2 of its 10 corners and at 4 of 60 mismatch samples, and two
+       ss_cold samples whose operating point came from the transient
+       fallback read -10.2 and 2.7 dB; ``signoff sim
+       crossings/kakvolt_crossings.toml`` with psrr,
        loop_core, loop_buf, trim_tc and startup at the seven crossings;
        ``signoff sim signoff/kakvolt.toml trim_tc`` with 30 samples at tt
        on the extracted core and on the schematic; the tests of trim_tc's
