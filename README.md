@@ -104,7 +104,9 @@ under 1%.
     make            # the typical-corner benches and the resulting VREF
     make test       # pytest, then signoff run on every configuration in signoff/
     make extracted  # build/extracted/kv_core_own.spice, the project's copy of the extracted core
+    make crossings  # the project's own crossings and the 30-sample rows at ss_cold and ff_hot, into doc/crossings.rst
 
+`make crossings` took 85 minutes on the 8 cores; its misses are listed in `doc/crossings.rst`.
 `make curvature` runs the trimmed temperature sweep at tt with the curvature branch and
 again on a copy with R3 left open, and writes `doc/curvature.png`.
 
