@@ -93,11 +93,12 @@ distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR
 the project writes no rule script of its own for them, since it would only repeat a
 check that signoff makes.
 
-`.ci/run` on a clean clone took 15 minutes on this machine's 8 cores, with the arrays
-doubled and the core still simulated from its schematic. Of the 83 core-minutes that the
-benches of `signoff/kakvolt.toml` took, trim_tc used 61% (30 mismatch samples at tt),
-startup 16%, trim_span 8%, psrr 5%, loop_core and loop_buf 4% each, leakage 2% and idd
-under 1%.
+`.ci/run` on a clean clone took 18.5 minutes on this machine's 8 cores, with the arrays
+doubled and the core still simulated from its schematic. Of the 106 core-minutes that the
+benches of `signoff/kakvolt.toml` took (from the first to the last file of each run
+folder), trim_tc used 63% (30 mismatch samples at tt, each start now tried as an operating
+point first), startup 16%, trim_span 7%, psrr 5%, loop_core and loop_buf 3 to 4% each,
+leakage 2% and idd 1%.
 
 ## Commands
 
