@@ -141,9 +141,13 @@ def code_deck(title, body, start=CODE_STARTS[0], optran=NEWTON):
     return "\n".join([f"* {title}", body, "", *control, ".end", ""])
 
 
+def _step_towards(start, code):
+    return 1 if code >= start else -1
+
+
 def trim_path(start, code):
     """The dc line from the code sweep's start to the picked code, the way the code sweep went."""
-    return f"dc vcode {start} {code} {1 if code >= start else -1}"
+    return f"dc vcode {start} {code} {_step_towards(start, code)}"
 
 
 def temp_deck(title, body, code, start=TEMP_STARTS[0], optran=NEWTON, trim_from=(NEWTON, CODE_STARTS[0])):
@@ -236,7 +240,7 @@ def read_trim_point(path, code, vdd, start=None):
     """V_REF at the picked code, the last point of the path from the code sweep's start."""
     start = code if start is None else start
     data = _read(path, "v-sweep")
-    step = 1 if code >= start else -1
+    step = _step_towards(start, code)
     check_scale(data["v-sweep"], np.arange(start, code + step, step, dtype=float), "trim point")
     check_vo(data["v-sweep"], data["vo"], "trim point")
     check_startup_off(data["v-sweep"], data["fgap"], "trim point")
@@ -359,11 +363,12 @@ def run():
     where = corner + (f" sample {seed}" if seed else "")
     body = netlist(header, cells, top, guesses)
 
-    # Trim at 27 C
-    def code_probe(optran, start):
-        title = f"trim_tc operating point at code {start}, 27 C, {where}"
-        return simulate(folder, "probe", probe_deck(title, body, start, TRIM_TEMP, optran))[1]
+    def probe(optran, code, temp):
+        title = f"trim_tc operating point at code {code}, {temp:g} C, {where}"
+        return simulate(folder, "probe", probe_deck(title, body, code, temp, optran))[1]
 
+    # Trim at 27 C
+    code_probe = lambda optran, start: probe(optran, start, TRIM_TEMP)  # noqa: E731
     code_optran, code_start = first_direct(tries(CODE_STARTS), code_probe, "code sweep")
     title = f"trim_tc code sweep at 27 C from code {code_start}, {where}"
     log = sweep(folder, "code_sweep", code_deck(title, body, code_start, code_optran), "code sweep")
@@ -372,10 +377,7 @@ def run():
     code, vref_trim = nearest_code(codes, vref_codes, TARGET_V)
 
     # Temperature sweep at the picked code
-    def temp_probe(optran, start):
-        title = f"trim_tc operating point at code {code}, {start:g} C, {where}"
-        return simulate(folder, "probe", probe_deck(title, body, code, start, optran))[1]
-
+    temp_probe = lambda optran, start: probe(optran, code, start)  # noqa: E731
     optran, start = first_direct(tries(TEMP_STARTS), temp_probe, "temperature sweep")
     title = f"trim_tc temperature sweep at code {code} from {start:g} C, {where}"
     deck = temp_deck(title, body, code, start, optran, trim_from=(code_optran, code_start))
