@@ -2,7 +2,7 @@
 .include cells/kv_core.spice
 .include cells/kv_trim.spice
 
-Xcore vdd 0 vb e cas d1 d2 tail o1p o1n t1 t2 t3 t4 t5 c1 c2 lk kv_core
+Xcore vdd 0 vb e cas d1 d2 tail o1p o1n t1 t2 t3 t4 t5 c1 c2 lk cd kv_core
 Xtrim 0 t1 t2 t3 t4 t5 trim4 trim3 trim2 trim1 trim0 kv_trim
 
 * supply with its ripple, and mid code through the pins' source impedances
@@ -26,8 +26,9 @@ rcas cass cas 50k
 ro1n vdd o1n 1.3meg
 ro1p vdd o1p 2.2meg
 rtail tail 0 1.75meg
-* the replica mirror's input, a diode at leakage current
+* the replica mirror's input, a diode at leakage current, and the floor sink on the ring
 rlk vdd lk 100meg
+rcd cd 0 500meg
 
 .nodeset v(d1)={vdd-0.5} v(d2)={vdd-0.5} v(c1)=1.3 v(c2)=1.3 v(e)=0.4 v(vb)=0.99 v(cas)=2.23 v(tail)={vdd-1.5}
 

@@ -1,13 +1,23 @@
 * leakage: Q1 collector leakage against the replica current returned into C1
 .include cells/kakvolt.spice
 
-vsup sup 0 {vdd}
+* The circuit is powered up from 0 V and read at the end of the run, once the residual has
+* settled. A dc operating point at 125 C on the drawn core failed Newton, gmin and source
+* stepping, and ngspice's transient fallback had not finished after 20 minutes.
+.param t_on=2e-6
+.param tstop=160e-6
+.param t_check=140e-6
+vsup sup 0 pwl(0 0 1e-6 0 {t_on} {vdd})
 rsup sup vdd 10
+.options vntol=1e-7
+
+* Trim pins at code 16
 rt4 sup trim4 1k
 rt3 0 trim3 1k
 rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
+
 x1 vdd 0 vref trim4 trim3 trim2 trim1 trim0 kakvolt
 rload vref 0 240k
 cload vref 0 20p
@@ -31,41 +41,50 @@ ebl pbl 0 x1.vb 0 1
 vsub psub 0 0
 xleak pl pbl pbl psub npn13G2 Nx=1 selft=0
 
-* Guesses for 125 C, where this bench runs at every corner, from settled power-ups at
-* ss_cold and ff_hot process.
-* Without those on the start-up nodes and the buffer's zero node, Newton can fail and
-* ngspice falls back to a transient operating point, which leaves the injector on.
-.nodeset v(x1.vo)=1.2 v(x1.vb)=1.0 v(x1.e)=0.54 v(x1.cas)=2.15 v(vref)=1.2 v(x1.hold)={vdd} v(x1.xstart.sn)={vdd}
-+ v(x1.d1)={vdd-0.69} v(x1.d2)={vdd-0.69} v(x1.o1p)={vdd-1.1} v(x1.o1n)={vdd-0.55} v(x1.tail)={vdd-1.6} v(x1.pbias)={vdd-0.9}
-+ v(x1.xstart.r)={vdd} v(x1.xstart.f)={vdd} v(x1.xstart.y)=0 v(x1.xstart.na)=0 v(x1.xstart.nj)=0 v(x1.xstart.nk)=0
-+ v(x1.xstart.pk)=1.2 v(x1.xstart.pb1)={vdd-0.9} v(x1.xbuf.stage1)=0.5 v(x1.xbuf.zero)=0.5 v(x1.c1)=1.3 v(x1.c2)=1.3
-+ v(x1.xea.czd)={vdd-0.55} v(x1.xea.cz)=1.2 v(x1.xea.s3)={vdd-0.55} v(x1.xea.s4)={vdd-0.8}
-+ v(x1.lk)={vdd-1.15} v(x1.xbias.la)={vdd-0.46} v(x1.xcore.cd)=1.25
+.csparam tstop_s={tstop}
+.csparam t_check_s={t_check}
+.save v(vref) v(x1.vo) v(x1.fade) v(vdd) i(ecoll) i(eleak) i(vsub)
 
 .control
-* If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
-* point. By default that runs 10 us, too short for the start-up's fade; this one runs
-* 200 us. Its supply ramp stays off: with it on, the next analysis of the same run (the
-* ac after op) solved to every node at zero. The check on F below still
-* rejects a run that did not settle.
-optran 1 1 1 0.5u 200u 0
-op
-if v(x1.vo) < 1
-  echo "error: VO below 1 V at the operating point"
+* Replica mirror and its floor
+* The current into C1 is XML1C's less the floor sink XMF1, which takes back what the
+* mirror returns of the floor into LK.
+set mirror = ( xml0 xml0c xml1 xml1c xml2 xml2c xmlb xmfr )
+set floor = ( xmnlb xmfd xmfk xmf1 xmf2 )
+foreach dev $mirror
+  save @n.x1.xbias.{$dev}.nsg13_hv_pmos[ids]
+end
+foreach dev $floor
+  save @n.x1.xbias.{$dev}.nsg13_hv_nmos[ids]
+end
+
+tran 0.5u $&tstop_s 0 0.5u
+
+meas tran vo_end find v(x1.vo) at=$&tstop_s
+meas tran f_end find v(x1.fade) at=$&tstop_s
+meas tran vdd_end find v(vdd) at=$&tstop_s
+if vo_end < 1
+  echo "error: VO below 1 V at the end of the run"
   quit 1
 end
-* In a true operating point F sits at VDD. A transient fallback that did not settle
-* leaves it lower, with the injector still on.
-if v(x1.xstart.f) < v(vdd) - 0.2
-  echo "error: the start-up injector is not off at the operating point"
+if f_end < vdd_end - 0.2
+  echo "error: the start-up injector is not off at the end of the run"
   quit 1
 end
+
 * Q1 has 1024 units. Both probes draw their collector current out of an E source, whose
 * current is then negative.
-let q1 = -1024 * i(ecoll) * 1e9
-let leak = -1024 * i(eleak) * 1e9
-let substrate = 1024 * i(vsub) * 1e9
-let replica = @n.x1.xbias.xml1c.nsg13_hv_pmos[ids] * 1e9
+let replica_i = @n.x1.xbias.xml1c.nsg13_hv_pmos[ids] - @n.x1.xbias.xmf1.nsg13_hv_nmos[ids]
+meas tran coll_end find i(ecoll) at=$&tstop_s
+meas tran leak_end find i(eleak) at=$&tstop_s
+meas tran sub_end find i(vsub) at=$&tstop_s
+meas tran replica_end find replica_i at=$&tstop_s
+meas tran leak_check find i(eleak) at=$&t_check_s
+meas tran replica_check find replica_i at=$&t_check_s
+let q1 = -1024 * coll_end * 1e9
+let leak = -1024 * leak_end * 1e9
+let substrate = 1024 * sub_end * 1e9
+let replica = replica_end * 1e9
 if q1 <= 0
   echo "error: the probe unit carries no collector current"
   quit 1
@@ -80,11 +99,31 @@ if leak < substrate
 end
 let residual = replica - leak
 let share = 100 * residual / q1
+
+* settled: the residual moves by less than a tenth of the row's bound over the last 20 us
+let residual_check = (replica_check + 1024 * leak_check) * 1e9
+let drift = abs(100 * (residual - residual_check) / q1)
+if drift > 0.005
+  echo "error: the residual still moves at the end of the run"
+  quit 1
+end
+
 echo "q1_na = $&q1"
 echo "q1_leak_na = $&leak"
 echo "q1_substrate_na = $&substrate"
 echo "replica_na = $&replica"
 echo "residual_na = $&residual"
 echo "residual_pct = $&share"
+
+* Mirror currents in nanoamperes
+let last = length(time) - 1
+foreach dev $mirror
+  let current = @n.x1.xbias.{$dev}.nsg13_hv_pmos[ids][last] * 1e9
+  echo "ids_{$dev}_na = $&current"
+end
+foreach dev $floor
+  let current = @n.x1.xbias.{$dev}.nsg13_hv_nmos[ids][last] * 1e9
+  echo "ids_{$dev}_na = $&current"
+end
 .endc
 .end

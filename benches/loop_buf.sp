@@ -3,12 +3,13 @@
 * kakvolt with the buffer's feedback FB split from VREF at the probe. The probe sits inside,
 * so that the nodes keep the names that benches/operating_point.inc gives them.
 .subckt loop_buf_dut VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-Xcore VDD VSS VB E CAS D1 D2 TAIL O1P O1N T1 T2 T3 T4 T5 C1 C2 LK kv_core
+Xrail VDD VSS VR VO NBIAS PV FADE VR NJ kv_rail
+Xcore VR VSS VB E CAS D1 D2 TAIL O1P O1N T1 T2 T3 T4 T5 C1 C2 LK CD kv_core
 Xtrim VSS T1 T2 T3 T4 T5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 kv_trim
-Xea VDD VSS TAIL O1P O1N O1P VO VB ICONST IBUF NBIAS HOLD kv_ea
-Xbias VDD VSS VB VO CAS NBIAS PBIAS NREF C1 C2 LK kv_bias
-Xcurv VDD VSS VB E CAS ICONST kv_curv
-Xstart VDD VSS VO PBIAS NREF HOLD kv_start
+Xea VR VSS TAIL O1P O1N O1P VO VB ICONST IBUF NBIAS HOLD kv_ea
+Xbias VDD VR VSS VB VO CAS NBIAS PBIAS PV NREF C1 C2 LK CD HOLD kv_bias
+Xcurv VR VSS VB E CAS ICONST kv_curv
+Xstart VDD VSS VO PBIAS PV NREF HOLD FADE NJ kv_start
 Xbuf VDD VSS VO VREF FB IBUF kv_buf
 vprobe FB VREF dc 0 ac 1
 iinj VSS VREF dc 0 ac 0
@@ -30,21 +31,19 @@ cload vref 0 20p
 .include benches/operating_point.inc
 
 .control
-* If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
-* point. By default that runs 10 us, too short for the start-up's fade; this one runs
-* 200 us. Its supply ramp stays off: with it on, the next analysis of the same run (the
-* ac after op) solved to every node at zero. The check on F below still
-* rejects a run that did not settle.
-optran 1 1 1 0.5u 200u 0
+* Newton alone, every npn unit started off, and an error where no solution is found
+source benches/newton_start.ngs
 op
 if v(x1.vo) < 1
-  echo "error: VO below 1 V at the operating point"
+  echo "error: VO below 1 V: no operating point by Newton or stepping, or the dead state"
   quit 1
 end
-* In a true operating point F sits at VDD. A transient fallback that did not settle
-* leaves it lower, with the injector still on.
-if v(x1.xstart.f) < v(vdd) - 0.2
+if v(x1.fade) < v(vdd) - 0.2
   echo "error: the start-up injector is not off at the operating point"
+  quit 1
+end
+if abs(v(x1.vr) / v(x1.vo) - 1.8) > 0.02
+  echo "error: VR is not in regulation at the operating point"
   quit 1
 end
 set wr_singlescale

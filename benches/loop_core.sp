@@ -1,17 +1,19 @@
 * loop_core: core loop gain, Tian probe between the first stage and the second-stage gates
 
-* leaf cells wired as in cells/kakvolt.spice, with O1P split at the probe
-Xcore vdd 0 vb e cas d1 d2 tail o1p o1n t1 t2 t3 t4 t5 c1 c2 lk kv_core
-Xtrim 0 t1 t2 t3 t4 t5 trim4 trim3 trim2 trim1 trim0 kv_trim
-Xea vdd 0 tail o1p o1n g6 vo vb iconst ibuf nbias hold kv_ea
-Xbias vdd 0 vb vo cas nbias pbias nref c1 c2 lk kv_bias
-Xcurv vdd 0 vb e cas iconst kv_curv
-Xstart vdd 0 vo pbias nref hold kv_start
-Xbuf vdd 0 vo vref vref ibuf kv_buf
-
-* probe
-vprobe g6 o1p dc 0 ac 1
-iinj 0 o1p dc 0 ac 0
+* kakvolt with O1P split at the probe. The probe sits inside, so that the nodes keep the
+* names that benches/operating_point.inc gives them.
+.subckt loop_core_dut VDD VSS VREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+Xrail VDD VSS VR VO NBIAS PV FADE VR NJ kv_rail
+Xcore VR VSS VB E CAS D1 D2 TAIL O1P O1N T1 T2 T3 T4 T5 C1 C2 LK CD kv_core
+Xtrim VSS T1 T2 T3 T4 T5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 kv_trim
+Xea VR VSS TAIL O1P O1N G6 VO VB ICONST IBUF NBIAS HOLD kv_ea
+Xbias VDD VR VSS VB VO CAS NBIAS PBIAS PV NREF C1 C2 LK CD HOLD kv_bias
+Xcurv VR VSS VB E CAS ICONST kv_curv
+Xstart VDD VSS VO PBIAS PV NREF HOLD FADE NJ kv_start
+Xbuf VDD VSS VO VREF VREF IBUF kv_buf
+vprobe G6 O1P dc 0 ac 1
+iinj VR O1P dc 0 ac 0
+.ends loop_core_dut
 
 * supply and mid code through source impedances
 vsup sup 0 {vdd}
@@ -22,45 +24,39 @@ rt3 0 trim3 1k
 rt2 0 trim2 1k
 rt1 0 trim1 1k
 rt0 0 trim0 1k
+x1 vdd 0 vref trim4 trim3 trim2 trim1 trim0 loop_core_dut
 rload vref 0 240k
 cload vref 0 20p
 
-* Guesses that hold at every corner, from settled power-ups at tt, ss_cold and ff_hot.
-* Without those on the start-up nodes and the buffer's zero node, Newton can fail and
-* ngspice falls back to a transient operating point, which leaves the injector on.
-.nodeset v(vo)=1.2 v(vb)=1.0 v(e)=0.4 v(cas)=2.22 v(vref)=1.2 v(hold)={vdd} v(xstart.sn)={vdd}
-+ v(d1)={vdd-0.5} v(d2)={vdd-0.5} v(o1p)={vdd-1.13} v(o1n)={vdd-0.67} v(tail)={vdd-1.5} v(pbias)={vdd-0.9}
-+ v(xstart.r)={vdd} v(xstart.f)={vdd} v(xstart.y)=0 v(xstart.na)=0 v(xstart.nj)=0 v(xstart.nk)=0
-+ v(xstart.pk)=1.2 v(xstart.pb1)={vdd-0.9} v(xbuf.stage1)=0.6 v(xbuf.zero)=0.6 v(c1)=1.3 v(c2)=1.3
-+ v(xea.czd)={vdd-0.5} v(xea.cz)=1.2 v(xea.s3)={vdd-0.5} v(xea.s4)={vdd-0.5}
+* Operating-point guesses, shared with the other DC benches. G6 is tied to O1P through the
+* probe's 0 V source, so it needs none of its own.
+.include benches/operating_point.inc
 
 .control
-* If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
-* point. By default that runs 10 us, too short for the start-up's fade; this one runs
-* 200 us. Its supply ramp stays off: with it on, the next analysis of the same run (the
-* ac after op) solved to every node at zero. The check on F below still
-* rejects a run that did not settle.
-optran 1 1 1 0.5u 200u 0
+* Newton alone, every npn unit started off, and an error where no solution is found
+source benches/newton_start.ngs
 op
-if v(vo) < 1
-  echo "error: VO below 1 V at the operating point"
+if v(x1.vo) < 1
+  echo "error: VO below 1 V: no operating point by Newton or stepping, or the dead state"
   quit 1
 end
-* In a true operating point F sits at VDD. A transient fallback that did not settle
-* leaves it lower, with the injector still on.
-if v(xstart.f) < v(vdd) - 0.2
+if v(x1.fade) < v(vdd) - 0.2
   echo "error: the start-up injector is not off at the operating point"
+  quit 1
+end
+if abs(v(x1.vr) / v(x1.vo) - 1.8) > 0.02
+  echo "error: VR is not in regulation at the operating point"
   quit 1
 end
 set wr_singlescale
 set wr_vecnames
 ac dec 40 10 100meg
-let vx = v(o1p)
-let vy = v(g6)
-alter vprobe acmag = 0
-alter iinj acmag = 1
+let vx = v(x1.o1p) - v(x1.vr)
+let vy = v(x1.g6) - v(x1.vr)
+alter v.x1.vprobe acmag = 0
+alter i.x1.iinj acmag = 1
 ac dec 40 10 100meg
-let ip = i(vprobe)
+let ip = i(v.x1.vprobe)
 wrdata loop.txt ac1.vx ac1.vy ip
 .endc
 .end

@@ -15,23 +15,22 @@ cload vref 0 20p
 .include benches/operating_point.inc
 
 .control
-* If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
-* point. By default that runs 10 us, too short for the start-up's fade; this one runs
-* 200 us. Its supply ramp stays off: with it on, the next analysis of the same run (the
-* ac after op) solved to every node at zero. The check on F below still
-* rejects a run that did not settle.
-optran 1 1 1 0.5u 200u 0
+* Newton alone, every npn unit started off, and an error where no solution is found
+source benches/newton_start.ngs
 op
 if v(x1.vo) < 1
-  echo "error: VO below 1 V at the operating point"
+  echo "error: VO below 1 V: no operating point by Newton or stepping, or the dead state"
   quit 1
 end
-* In a true operating point F sits at VDD. A transient fallback that did not settle
-* leaves it lower, with the injector still on.
-if v(x1.xstart.f) < v(vdd) - 0.2
+if v(x1.fade) < v(vdd) - 0.2
   echo "error: the start-up injector is not off at the operating point"
   quit 1
 end
+if abs(v(x1.vr) / v(x1.vo) - 1.8) > 0.02
+  echo "error: VR is not in regulation at the operating point"
+  quit 1
+end
+
 ac dec 20 10 10meg
 let rej = -db(v(vref))
 let rej_vo = -db(v(x1.vo))
@@ -40,6 +39,12 @@ meas ac psrr_10k_db find rej at=10k
 meas ac psrr_vo_10k_db find rej_vo at=10k
 meas ac sense_10k_db find sense at=10k
 meas ac psrr_min_db min rej
+
+* ripple at 10 kHz on the inner nodes, relative to the supply's
+meas ac vr_10k_db find vdb(x1.vr) at=10k
+meas ac cas_10k_db find vdb(x1.cas) at=10k
+meas ac c1_10k_db find vdb(x1.c1) at=10k
+
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.txt rej rej_vo

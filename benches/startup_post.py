@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from kakvolt.measure import ramp_t0, settle_time  # noqa: E402
-from kakvolt.spice import read_wrdata  # noqa: E402
+from kakvolt.spice import read_named_values, read_transient  # noqa: E402
 
 WAVES = "startup.txt"
 RAMP = "startup_ramp.txt"
@@ -21,7 +21,7 @@ COLLECTORS = {
     "c2": "x1.c2",
     "cp": "x1.xbias.cp",
     "c3": "x1.xcurv.c3",
-    "cd": "x1.xcore.cd",
+    "cd": "x1.cd",
 }
 
 # A final value is only trusted when VREF stayed this close to it over the last stretch
@@ -36,32 +36,11 @@ class PostError(Exception):
 def read_ramp(path):
     """The ramp start, ramp time and supply that the deck used, as a dict."""
     try:
-        text = pathlib.Path(path).read_text()
+        return read_named_values(path, RAMP_NAMES)
     except OSError as error:
         raise PostError(f"{path}: {error.strerror}") from None
-
-    ramp = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 2 or fields[0] not in RAMP_NAMES:
-            raise PostError(f"{path} line {number}: expected 'name value', got {line.strip()!r}")
-        name, word = fields
-        if name in ramp:
-            raise PostError(f"{path}: {name} appears twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise PostError(f"{path} line {number}: {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise PostError(f"{path}: {name} is {word}")
-        ramp[name] = value
-
-    missing = [name for name in RAMP_NAMES if name not in ramp]
-    if missing:
-        raise PostError(f"{path}: no {', '.join(missing)}")
-    return ramp
+    except ValueError as error:
+        raise PostError(str(error)) from None
 
 
 def check_environment(ramp, environment):
@@ -78,18 +57,18 @@ def check_environment(ramp, environment):
 
 
 def read_waves(path):
-    vectors = ["time", "sup", "vref", "vo", "cas", *COLLECTORS]
     try:
-        waves = read_wrdata(path, vectors=vectors)
+        return read_transient(path, ["sup", "vref", "vo", "cas", "vr", "s4", "hold", *COLLECTORS])
     except OSError as error:
         raise PostError(f"{path}: {error.strerror}") from None
     except ValueError as error:
         raise PostError(str(error)) from None
-    if any(np.iscomplexobj(waves[name]) for name in vectors):
-        raise PostError(f"{path}: a transient holds no complex vectors")
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise PostError(f"{path}: time is not strictly increasing")
-    return waves
+
+
+def releases(hold, vdd):
+    """How often HOLD rises through half the supply; a power-up that goes through once gives 1."""
+    high = np.asarray(hold) > vdd / 2
+    return int(np.count_nonzero(high[1:] & ~high[:-1]))
 
 
 def figures(waves, ramp):
@@ -120,6 +99,13 @@ def figures(waves, ramp):
     except ValueError as error:
         raise PostError(f"settle time: {error}") from None
 
+    # VR follows the supply until HOLD is released, so its settling counts from t0 as VREF's
+    # does, in a band of 1% of its own final value
+    try:
+        vr_settle = settle_time(t, waves["vr"], t0)
+    except ValueError as error:
+        raise PostError(f"VR settle time: {error}") from None
+
     # Highest collector
     peaks = {name: float(np.max(waves[name])) for name in COLLECTORS}
     worst = max(peaks, key=peaks.get)
@@ -131,7 +117,13 @@ def figures(waves, ramp):
         "vc_max_v": peaks[worst],
         "vo_max_v": float(np.max(waves["vo"])),
         "cas_max_v": float(np.max(waves["cas"])),
+        "vr_max_v": float(np.max(waves["vr"])),
+        "s4_max_v": float(np.max(waves["s4"])),
+        "vr_settle_us": vr_settle * 1e6,
+        "vr_final_v": float(waves["vr"][-1]),
     }
+    values.update({f"{name}_max_v": peak for name, peak in peaks.items()})
+    values["hold_releases"] = releases(waves["hold"], vdd)
     return values, (COLLECTORS[worst], at)
 
 

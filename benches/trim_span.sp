@@ -23,12 +23,8 @@ cload vref 0 20p
 .include benches/operating_point.inc
 
 .control
-* If Newton fails from the guesses above, ngspice 45 falls back to a transient operating
-* point. By default that runs 10 us, too short for the start-up's fade; this one runs
-* 200 us. Its supply ramp stays off: with it on, the next analysis of the same run (the
-* ac after op) solved to every node at zero. The check on F at every code
-* below still rejects a run that did not settle.
-optran 1 1 1 0.5u 200u 0
+* Newton alone, every npn unit started off, and an error where no solution is found
+source benches/newton_start.ngs
 * Two sweeps out from mid code, where the nodesets hold. A sweep that started at code 0
 * failed Newton on some mismatch samples and fell back to the transient operating point.
 dc vcode 16 31 1
@@ -39,7 +35,10 @@ while k < length(v(vref))
     let bad = bad + 1
   end
   * in a true operating point the start-up injector is off and F sits at VDD
-  if v(x1.xstart.f)[k] < v(vdd)[k] - 0.2
+  if v(x1.fade)[k] < v(vdd)[k] - 0.2
+    let bad = bad + 1
+  end
+  if abs(v(x1.vr)[k] / v(x1.vo)[k] - 1.8) > 0.02
     let bad = bad + 1
   end
   let k = k + 1
@@ -58,7 +57,10 @@ while k < length(v(vref))
   if v(x1.vo)[k] < 1
     let bad = bad + 1
   end
-  if v(x1.xstart.f)[k] < v(vdd)[k] - 0.2
+  if v(x1.fade)[k] < v(vdd)[k] - 0.2
+    let bad = bad + 1
+  end
+  if abs(v(x1.vr)[k] / v(x1.vo)[k] - 1.8) > 0.02
     let bad = bad + 1
   end
   let k = k + 1
@@ -70,7 +72,7 @@ let low = min(dc1.low, vecmin(v(vref)))
 let repeat = abs(mid - dc1.mid)
 
 if bad > 0
-  echo "error: VO below 1 V or the start-up injector on at $&bad codes"
+  echo "error: VO below 1 V, the start-up injector on or VR out of regulation at $&bad codes"
 else
   if points <> 32
     echo "error: the two sweeps ran $&points codes, not 32"

@@ -14,6 +14,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 # rppd units
 UNIT = "rppd w=1u l=20u b=0 m=1"
 TRIM_UNIT = "rppd w=2u l=0.72u b=0 m=1"
+RAIL_UNIT = "rppd w=0.5u l=200u b=0 m=1"
+SENSE_UNIT = "rppd w=0.5u l=96u b=0 m=1"
 
 # npn13G2 unit, one instance per emitter so that every unit draws its own mismatch
 NPN = "npn13G2 Nx=1 selft=0"
@@ -51,6 +53,12 @@ BLOCKS = {
     "kv_bias.spice": {
         "replica": npn_array("QP", 16, "CP", "VB", "EP"),
         "ptat": string("RP", 76, "EP", "VSS"),
+    },
+    "kv_rail.spice": {
+        "divider": string("RR", 20, "VR", "FB", RAIL_UNIT) + string("RF", 25, "FB", "VSS", RAIL_UNIT),
+    },
+    "kv_start.spice": {
+        "supply": string("RSU", 27, "VDD", "SUP", SENSE_UNIT) + string("RSL", 25, "SUP", "VSS", SENSE_UNIT),
     },
     "kv_curv.spice": {
         "q3": npn_array("Q3", 48, "C3", "VB", "E3"),

@@ -1,6 +1,6 @@
-* kv_bias: PTAT bias, cascode gate follower and leakage replica mirror
+* kv_bias: PTAT bias on VR, its copy on VDD, the cascode gate CAS and the leakage replica mirror
 
-.subckt kv_bias VDD VSS VB VO CAS NBIAS PBIAS NREF C1 C2 LK
+.subckt kv_bias VDD VR VSS VB VO CAS NBIAS PBIAS PV NREF C1 C2 LK CD HOLD
 
 * PTAT replica, 16 units at the Q2 density
 * begin generated replica
@@ -21,31 +21,100 @@ XQP_14 CP VB EP VSS npn13G2 Nx=1 selft=0
 XQP_15 CP VB EP VSS npn13G2 Nx=1 selft=0
 XQP_16 CP VB EP VSS npn13G2 Nx=1 selft=0
 * end generated replica
-XMCP PBIAS CAS CP VSS sg13_hv_nmos w=4u l=1u ng=1
+* Collector clamp
+* VR follows VDD while HOLD is low, and a collector straight on the PBIAS diode would then
+* sit near VDD less one VSG. XMCP keeps CP a little above VB whatever VR does, and in
+* regulation it sits near triode. Its gate comes from VB and VR alone, so the bias still
+* starts from VB without CAS.
+XMCP PBIAS GP CP VSS sg13_hv_nmos w=4u l=1u ng=1
+XMGP VSS VB GP GP sg13_hv_pmos w=2u l=4u ng=1
+XRGP VR GP VSS rppd w=0.5u l=1920u b=0 m=1
 
-* PMOS bias mirror
-XMP0 PBIAS PBIAS VDD VDD sg13_hv_pmos w=4u l=4u ng=1
-XMP1 NBIAS PBIAS VDD VDD sg13_hv_pmos w=4u l=4u ng=1
-* NBIAS unit, copied by the tail and the cascode bias
+* PMOS bias mirror on VR
+XMP0 PBIAS PBIAS VR VR sg13_hv_pmos w=4u l=4u ng=1
+XMP1 NBIAS PBIAS VR VR sg13_hv_pmos w=4u l=4u ng=1
+* NBIAS unit, copied by the tail, the cascode bias, the CAS feed and its sink
 XMN0 NBIAS NBIAS VSS VSS sg13_hv_nmos w=4u l=8u ng=1
 
-* CAS follower
-* Fed from VDD through XRF and not from the PTAT bias, because QP hangs on CAS
-XRF VDD CAS VSS rppd w=0.5u l=1920u b=0 m=1
-XMF NREF VO CAS CAS sg13_hv_pmos w=2u l=4u ng=1
-* follower current, reference for the start-up
-XMNF NREF NREF VSS VSS sg13_hv_nmos w=4u l=8u ng=1
+* Bias copy on VDD for the start-up
+XMNV PV NBIAS VSS VSS sg13_hv_nmos w=4u l=8u ng=1
+XMV0 PV PV VDD VDD sg13_hv_pmos w=4u l=4u ng=1
+* start-up reference, a quarter unit at the unit density
+XMVN NREF PV VDD VDD sg13_hv_pmos w=1u l=4u ng=1
+XMNF NREF NREF VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 
-* Leakage replica mirror, cascoded, 37 units in and 250 and 31 out
+* CAS feed, half a bias unit from VDD, cascoded
+* XMNC is cascoded because its drain follows VDD, and its output conductance put about
+* -60 dB of the supply on CAS at ff_hot. The cascode gate is VR rather than VO: with VO held
+* near 1 V during start-up, a gate on VO left XMNC in triode at ss_cold and the feed off.
+XMNC PFN NBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+XMNCC PF VR PFN VSS sg13_hv_nmos w=4u l=2u ng=1
+XMPF PF PF VDD VDD sg13_hv_pmos w=16u l=4u ng=1
+XMV1 VC1 PF VDD VDD sg13_hv_pmos w=16u l=4u ng=1
+XMV1C CASR PFC VC1 VC1 sg13_hv_pmos w=16u l=4u ng=1
+
+* Feed cascode gate
+* PFC sits one feed VSG and one drop across XRFC below VDD, which leaves XMV1 0.21 to
+* 0.41 V across it from -40 to 125 C. The drop has its own diode: the capacitance of XRFC to the
+* substrate, carried by XMPF, put -62 dB of the supply on CAS at 10 kHz. XMV1C sits in its
+* own well so that body effect does not eat into XMV1's drop.
+XMPB PB PB VDD VDD sg13_hv_pmos w=8u l=4u ng=1
+XRFC PB PFC VSS rppd w=0.5u l=2400u b=0 m=1
+XMNFC PFC NBIAS VSS VSS sg13_hv_nmos w=1u l=8u ng=1
+
+* CAS level
+* XMF is a diode at a quarter of XMC1's current density, so CAS sits one collector-cascode
+* VGS above VO less about 50 mV, and the collectors about 0.15 V above VB at every process
+* and temperature. XMSK takes the feed back out of VO, so M6 and its copies don't see it.
+XMF CASR CASR VO VSS sg13_hv_nmos w=8u l=1u ng=1
+XMSK VO NBIAS VSS VSS sg13_hv_nmos w=2u l=8u ng=1
+
+* CAS filter, pole near 30 kHz
+* Without it the collectors and the ring follow VO near the core loop's crossover, and the
+* ring's collector capacitance, charged through XMCL, is mirrored into C1. At 125 C the
+* mirror is fast enough to pass that current, and the drawn core oscillated near 185 kHz at
+* tt. The 1 pF is charged by the feed alone, so it is kept small.
+XRCAS CASR CAS VSS rppd w=0.5u l=9600u b=0 m=1
+XCCAS CAS VSS cap_cmim w=26u l=26u
+
+* CAS start-up
+* While HOLD is low the filter is bypassed and four more feed units charge CAS, so CAS is at
+* its level when HOLD is released. On the feed alone, through the filter, CAS took about
+* 20 us to rise after the bias came up, and the core's collectors sat in saturation. The
+* boost is a copy of the feed, so CAS rises only to VO plus XMF's VGS at five times the
+* feed: a boost on a PMOS with its gate at VSS put the collectors at 1.72 V at ff and -40 C.
+* XMCS is small and sits in a well of its own on CASR: with its well on VDD, its junctions
+* put the supply on CAS at -49 dB.
+XMCS CAS HOLD CASR CASR sg13_hv_pmos w=0.5u l=1u ng=1
+XMCB CB PF VDD VDD sg13_hv_pmos w=64u l=4u ng=4
+XMCBS CASR HOLD CB VDD sg13_hv_pmos w=2u l=1u ng=1
+
+* Leakage replica mirror, wide-swing cascode, 37 units in and 250 and 31 out
 * The outputs are 2.3% short of the unit ratio (148 ring units against 1024 and 128). With their
 * bases on VSS the ring units leak about 5 pA each across the collector-base junction at 125 C,
-* against 3 pA for Q1 and Q2, whose collectors sit only 0.3 V above their bases.
-XML0 LA LA VDD VDD sg13_hv_pmos w=3.7u l=4u ng=1
-XML0C LK LK LA VDD sg13_hv_pmos w=3.7u l=4u ng=1
-XML1 LB1 LA VDD VDD sg13_hv_pmos w=25.0u l=4u ng=4
-XML1C C1 LK LB1 VDD sg13_hv_pmos w=25.0u l=4u ng=4
-XML2 LB2 LA VDD VDD sg13_hv_pmos w=3.1u l=4u ng=1
-XML2C C2 LK LB2 VDD sg13_hv_pmos w=3.1u l=4u ng=1
+* against 3 pA for Q1 and Q2, whose collectors sit only 0.15 V above their bases.
+XML0 LA LK VR VR sg13_hv_pmos w=3.7u l=4u ng=1
+XML0C LK LCB LA VR sg13_hv_pmos w=3.7u l=4u ng=1
+XML1 LB1 LK VR VR sg13_hv_pmos w=25.0u l=4u ng=4
+XML1C C1 LCB LB1 VR sg13_hv_pmos w=25.0u l=4u ng=4
+XML2 LB2 LK VR VR sg13_hv_pmos w=3.1u l=4u ng=1
+XML2C C2 LCB LB2 VR sg13_hv_pmos w=3.1u l=4u ng=1
+* Cascode gate
+* A quarter unit on a 1u/6u diode leaves the mirror devices 0.13 V over VDSAT at -40 C. At
+* 125 C the input cascode XML0C then sits in triode, which moves the replica current by
+* less than 0.01%, since XML0 and XML1 keep equal drains.
+XMLB LCB LCB VR VR sg13_hv_pmos w=1u l=6u ng=1
+XMNLB LCB NBIAS VSS VSS sg13_hv_nmos w=1u l=8u ng=1
+
+* Floor currents
+* About 2 nA into LK and the same share of each output, so that no node of the mirror is
+* set by leakage alone at 27 C and below. The sinks on C1 and C2 take back what the mirror
+* returns of the LK floor, and their error is PTAT, which the trim removes.
+XMFR NF PBIAS VR VR sg13_hv_pmos w=0.5u l=10u ng=1
+XMFD NF NF VSS VSS sg13_hv_nmos w=92.5u l=10u ng=10
+XMFK CD NF VSS VSS sg13_hv_nmos w=3.7u l=10u ng=1
+XMF1 C1 NF VSS VSS sg13_hv_nmos w=25.0u l=10u ng=4
+XMF2 C2 NF VSS VSS sg13_hv_nmos w=3.1u l=10u ng=1
 
 * R_P, 76 units for about 1 uA
 * begin generated ptat

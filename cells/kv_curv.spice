@@ -1,6 +1,6 @@
 * kv_curv: curvature branch, Q3 at a constant current injecting into E through R3
 
-.subckt kv_curv VDD VSS VB E CAS ICONST
+.subckt kv_curv VR VSS VB E CAS ICONST
 
 * Q3, 48 units at the Q2 current density so that R3 carries little constant current
 * begin generated q3
@@ -54,7 +54,7 @@ XQ3_47 C3 VB E3 VSS npn13G2 Nx=1 selft=0
 XQ3_48 C3 VB E3 VSS npn13G2 Nx=1 selft=0
 * end generated q3
 * cascode keeps C3 near the other collectors
-XMC3 VDD CAS C3 VSS sg13_hv_nmos w=12u l=1u ng=2
+XMC3 VR CAS C3 VSS sg13_hv_nmos w=12u l=1u ng=2
 
 * Constant current sink, 1:1 from ICONST
 XMS0 ICONST ICONST VSS VSS sg13_hv_nmos w=8u l=8u ng=2

@@ -215,3 +215,43 @@ def phase_margin(freq, T):
     phase = np.degrees(np.unwrap(np.angle(T)))
     phase_cross = phase[k] + fraction * (phase[k + 1] - phase[k])
     return float(180.0 + phase_cross), f_cross
+
+
+def gain_margin(freq, T):
+    """Gain margin in dB of a negative-feedback loop gain T, and where it is read.
+
+    Returns (gm_db, f_hz) at the phase crossover above the unity-gain frequency
+    where |T| comes nearest to 1: every frequency where the phase, unwrapped
+    from near 0 at the lowest frequency, passes -180 degrees or another odd
+    multiple of it. Magnitude is interpolated log-log and phase linearly in
+    log f, as in phase_margin. A sweep whose phase never gets there raises,
+    so that a short sweep is not read as an infinite margin.
+    """
+    _, f_cross = phase_margin(freq, T)
+    freq = _vector("freq", freq)
+    T = _complex_vector("T", T)
+
+    log_freq = np.log(freq)
+    log_mag = np.log(np.abs(T))
+    phase = np.degrees(np.unwrap(np.angle(T)))
+
+    # Phase crossovers, in units of 180 degrees past -180
+    turns = (phase + 180.0) / 360.0
+    margins = []
+    for k in range(freq.size - 1):
+        if freq[k + 1] <= f_cross:
+            continue
+        step = np.floor(turns[k + 1]) - np.floor(turns[k])
+        if step == 0:
+            continue
+        level = np.floor(max(turns[k], turns[k + 1]))
+        fraction = (level - turns[k]) / (turns[k + 1] - turns[k])
+        f_180 = float(np.exp(log_freq[k] + fraction * (log_freq[k + 1] - log_freq[k])))
+        if f_180 <= f_cross:
+            continue
+        gain = log_mag[k] + fraction * (log_mag[k + 1] - log_mag[k])
+        margins.append((float(-20.0 * gain / np.log(10.0)), f_180))
+
+    if not margins:
+        raise ValueError("the phase never reaches -180 degrees above the crossover in the sweep")
+    return min(margins)

@@ -192,6 +192,46 @@ def read_wrdata(path, ncols=None, vectors=None):
     return result
 
 
+def read_transient(path, vectors):
+    """A wrdata file of a transient, as read_wrdata gives it, with time checked.
+
+    Every vector must be present and real, and time must rise strictly.
+    """
+    waves = read_wrdata(path, vectors=["time", *vectors])
+    if any(np.iscomplexobj(waves[name]) for name in ["time", *vectors]):
+        raise ValueError(f"{path}: a transient holds no complex vectors")
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise ValueError(f"{path}: time is not strictly increasing")
+    return waves
+
+
+def read_named_values(path, names):
+    """Values from a file of 'name value' lines, as a dict; every name must appear once."""
+    text = Path(path).read_text()
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in names:
+            raise ValueError(f"{path} line {number}: expected 'name value', got {line.strip()!r}")
+        name, word = fields
+        if name in values:
+            raise ValueError(f"{path}: {name} appears twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise ValueError(f"{path} line {number}: {word!r} is not a number") from None
+        if not np.isfinite(value):
+            raise ValueError(f"{path}: {name} is {word}")
+        values[name] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
 def read_prints(text):
     """Values from 'name = number' lines of print, echo and .meas output.
 

@@ -16,8 +16,8 @@ _spec.loader.exec_module(curvature)
 # V_REF at mid code from a trim_tc code sweep
 
 def test_mid_code_vref_from_case():
-    # the upper half of the trim_tc case starts at code 16 with 1.2024632396 V
-    assert curvature.mid_code_vref(CASES / "trim_tc_code_up.txt") == pytest.approx(1.2024632396, abs=1e-10)
+    # the upper half of the trim_tc case starts at code 16 with 1.2000594433 V
+    assert curvature.mid_code_vref(CASES / "trim_tc_code_up.txt") == pytest.approx(1.2000594433, abs=1e-10)
 
 
 def test_mid_code_vref_refuses_other_start(tmp_path):

@@ -5,6 +5,7 @@ import pytest
 
 from kakvolt.measure import (
     box_tc_ppm,
+    gain_margin,
     nearest_code,
     phase_margin,
     ramp_t0,
@@ -279,3 +280,49 @@ def test_phase_margin_takes_first_crossing():
 def test_phase_margin_rejects(freq, loop):
     with pytest.raises(ValueError):
         phase_margin(freq, loop)
+
+
+# gain_margin
+
+def _three_poles(gain, f_pole=1e3, points_per_decade=40):
+    freq = np.logspace(0, 7, 7 * points_per_decade + 1)
+    s = 1j * freq / f_pole
+    return freq, gain / (1 + s) ** 3
+
+
+def test_gain_margin_three_equal_poles():
+    # Three equal poles reach -180 degrees at sqrt(3) times the pole, where |T| is gain / 8
+    freq, loop = _three_poles(4.0)
+    margin, f_180 = gain_margin(freq, loop)
+    assert margin == pytest.approx(20 * math.log10(2), abs=0.02)
+    assert f_180 == pytest.approx(1e3 * math.sqrt(3), rel=1e-3)
+
+    margin, _ = gain_margin(*_three_poles(2.0))
+    assert margin == pytest.approx(20 * math.log10(4), abs=0.02)
+
+
+def test_gain_margin_takes_the_nearest_crossover():
+    # A delay adds -180 degrees crossovers at -540 and beyond; the first one is the nearest
+    freq, loop = _three_poles(4.0)
+    delayed = loop * np.exp(-2j * np.pi * freq * 20e-6)
+    margin, f_180 = gain_margin(freq, delayed)
+    assert f_180 < 1e3 * math.sqrt(3)
+    assert 0 < margin < 20 * math.log10(2)
+
+
+@pytest.mark.parametrize(
+    "freq, loop",
+    [
+        # two poles never reach -180 degrees
+        (np.logspace(0, 7, 281), 100 / (1 + 2j * np.pi * np.logspace(0, 7, 281) / 1e3) ** 2),
+        # inverted probe
+        (_three_poles(4.0)[0], -_three_poles(4.0)[1]),
+        # garbled sweep
+        (_three_poles(4.0)[0][::-1], _three_poles(4.0)[1]),
+        (_three_poles(4.0)[0], np.where(np.arange(281) == 150, np.nan, _three_poles(4.0)[1])),
+        (_three_poles(4.0)[0][:-1], _three_poles(4.0)[1]),
+    ],
+)
+def test_gain_margin_rejects(freq, loop):
+    with pytest.raises(ValueError):
+        gain_margin(freq, loop)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from kakvolt.measure import phase_margin, tian_from_runs
+from kakvolt import spice
 from kakvolt.spice import error_lines, fell_back, read_prints, read_wrdata, run_ngspice, run_ngspice_until_fallback
 
 CASES = Path(__file__).parent / "cases"
@@ -301,3 +302,38 @@ def test_run_until_fallback_raises_on_errors(tmp_path):
     deck = _write(run_folder, "include.cir", "* missing include\n.include nokit.lib\nR1 a 0 1k\n.op\n.end\n")
     with pytest.raises(RuntimeError, match="exited with"):
         run_ngspice_until_fallback(deck, run_folder)
+
+
+def test_read_transient_checks_time(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text(" time a\n0 1\n1e-6 2\n2e-6 3\n")
+    waves = spice.read_transient(path, ["a"])
+    assert list(waves["a"]) == [1, 2, 3]
+    path.write_text(" time a\n0 1\n2e-6 2\n1e-6 3\n")
+    with pytest.raises(ValueError, match="strictly increasing"):
+        spice.read_transient(path, ["a"])
+    path.write_text(" time a a\n0 1 0\n1e-6 2 1\n")
+    with pytest.raises(ValueError, match="complex"):
+        spice.read_transient(path, ["a"])
+    path.write_text(" time a\n0 1\n1e-6 2\n")
+    with pytest.raises(ValueError, match="no vector b"):
+        spice.read_transient(path, ["a", "b"])
+
+
+def test_read_named_values(tmp_path):
+    path = tmp_path / "v.txt"
+    path.write_text("x 1.5\n\ny -2e-6\n")
+    assert spice.read_named_values(path, ("x", "y")) == {"x": 1.5, "y": -2e-6}
+    for text, message in (
+        ("x 1.5\n", "no y"),
+        ("x 1.5\nx 2\ny 1\n", "twice"),
+        ("x 1.5\ny one\n", "not a number"),
+        ("x 1.5\ny 1\nz 3\n", "expected 'name value'"),
+        ("x 1.5 2\ny 1\n", "expected 'name value'"),
+        ("x nan\ny 1\n", "x is nan"),
+    ):
+        path.write_text(text)
+        with pytest.raises(ValueError, match=message):
+            spice.read_named_values(path, ("x", "y"))
+    with pytest.raises(OSError):
+        spice.read_named_values(tmp_path / "missing.txt", ("x",))

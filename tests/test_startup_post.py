@@ -15,7 +15,7 @@ spec = importlib.util.spec_from_file_location("startup_post", SCRIPT)
 startup_post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(startup_post)
 
-NAMES = ["sup", "vref", "vo", "cas", "c1", "c2", "cp", "c3", "cd"]
+NAMES = ["sup", "vref", "vo", "cas", "vr", "s4", "hold", "c1", "c2", "cp", "c3", "cd"]
 RAMP_START = 1e-6
 
 
@@ -24,13 +24,22 @@ def _ramp_text(ramp=1e-6, vdd=3.3, start=RAMP_START):
 
 
 def _waves(t, vref, vdd=3.3, ramp=1e-6, peaks=None):
-    """Columns as startup.sp writes them; each collector holds 1.3 V but where peaks says."""
+    """Columns as startup.sp writes them; each collector holds 1.3 V but where peaks says.
+
+    VR and S4 follow the supply until HOLD rises at VR_RELEASE after the ramp's end, and
+    VR then falls to VR_FINAL with the time constant VR_TAU.
+    """
     sup = np.clip((t - RAMP_START) / ramp, 0, 1) * vdd
+    release = RAMP_START + ramp + VR_RELEASE
+    vr = np.where(t < release, sup, VR_FINAL + (vdd - VR_FINAL) * np.exp(-(t - release) / VR_TAU))
     columns = {
         "sup": sup,
         "vref": vref,
         "vo": vref + 0.001,
         "cas": np.full_like(t, 2.2),
+        "vr": vr,
+        "s4": vr - 0.2,
+        "hold": np.where(t < release, 0.0, sup),
     }
     for name in ("c1", "c2", "cp", "c3", "cd"):
         columns[name] = np.full_like(t, 1.3)
@@ -67,6 +76,11 @@ def _figures(stdout):
     return values
 
 
+VR_RELEASE = 1e-6
+VR_FINAL = 2.16
+VR_TAU = 2e-6
+
+
 # A first-order rise of VREF to 1.2 V that starts 2 us after the supply reaches 2.7 V.
 # The supply ramps 0 to 3.3 V in 1 us from 1 us, so it crosses 2.7 V at 1.818 us, and
 # VREF enters the 1% band for good at t0 + 2 us + tau * ln(100).
@@ -97,6 +111,41 @@ def test_first_order_rise(tmp_path):
     assert values["vref_final_v"] == pytest.approx(1.2, abs=1e-6)
     assert values["vc_max_v"] == pytest.approx(1.3)
     assert values["cas_max_v"] == pytest.approx(2.2)
+    assert values["hold_releases"] == 1
+
+
+def test_vr_peak_and_settling(tmp_path):
+    # VR leaves 3.3 V at 1 us past the ramp's end and enters 1% of 2.16 V after
+    # VR_TAU * ln(1.14 / 0.0216)
+    folder = _rise_folder(tmp_path)
+    result = _run(folder)
+    assert result.returncode == 0, result.stderr
+    values = _figures(result.stdout)
+    release = RAMP_START + 1e-6 + VR_RELEASE
+    expected = release + VR_TAU * np.log((3.3 - VR_FINAL) / (0.01 * VR_FINAL)) - T0
+    assert values["vr_settle_us"] == pytest.approx(expected * 1e6, abs=0.02)
+    assert values["vr_max_v"] == pytest.approx(3.3, abs=1e-6)
+    assert values["vr_final_v"] == pytest.approx(VR_FINAL, abs=1e-6)
+    assert values["s4_max_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+def test_every_collector_peak(tmp_path):
+    peaks = {"c1": (5e-6, 1.41), "c2": (6e-6, 1.42), "cp": (7e-6, 1.43), "c3": (8e-6, 1.44), "cd": (9e-6, 1.45)}
+    result = _run(_rise_folder(tmp_path, peaks=peaks))
+    assert result.returncode == 0, result.stderr
+    values = _figures(result.stdout)
+    for name, (_, peak) in peaks.items():
+        assert values[f"{name}_max_v"] == pytest.approx(peak)
+    assert values["vc_max_v"] == pytest.approx(1.45)
+
+
+def test_hold_restart_counts_twice(tmp_path):
+    t = np.linspace(0, 120e-6, 24001)
+    columns = _waves(t, _rise(t, T0))
+    columns["hold"][(t > 10e-6) & (t < 12e-6)] = 0.0
+    result = _run(_folder(tmp_path, t, columns, _ramp_text()))
+    assert result.returncode == 0, result.stderr
+    assert _figures(result.stdout)["hold_releases"] == 2
 
 
 def test_ramp_that_ends_at_2v7(tmp_path):
