@@ -75,10 +75,10 @@ XCF VOF VSS cap_cmim w=52u l=52u
 * Through the filter alone VOF was still near 0.5 V at release at ss_cold and 125 C, the
 * rail regulated toward it, VR sagged to 1.61 V and VREF took 59 us to settle. While the
 * injector is on, XMOB ties VOF to VO for as long as both sit below about one threshold
-* under NJ, the injector's reference (1.8 V at 125 C, 2.05 V at -40 C), so VOF starts
-* close to VO's final value. NJ is at VSS once the injector has faded, and XMOB is off.
-* Tied to VO through the whole fade instead, VOF followed VO's overshoot at -40 C and the
-* loop through VR made VO ring.
+* under NJ, the injector's reference (1.8 V at 125 C and 2.05 V at -40 C at ss_cold), so
+* the rail takes over from a VOF close to VO's final value. NJ is at VSS once the injector
+* has faded, and XMOB is off. Tied to VO through the whole fade instead, VOF followed VO's
+* overshoot at -40 C and the loop through VR made VO ring.
 XMOB VO NJ VOF VSS sg13_hv_nmos w=8u l=1u ng=1
 
 * Rail capacitor

@@ -39,28 +39,36 @@ Cells and ports
      - Ports
      - Contents
    * - kv_core
-     - VDD VSS VB E CAS D1 D2 TAIL O1P O1N T1..T5 C1 C2 LK
+     - VDD VSS VB E CAS D1 D2 TAIL O1P O1N T1..T5 C1 C2 LK CD (VDD is wired
+       to the rail VR at the top level)
      - npn array with its dummy ring, R1, R2 and the trim segments, R_C1 and
        R_C2, XCD2, the collector cascodes and the EA input pair
    * - kv_trim
      - VSS T1..T5 TRIM4..TRIM0
      - five NMOS switches across the binary segments
    * - kv_ea
-     - VDD VSS TAIL O1P O1N G6 VO VB ICONST IBUF NBIAS HOLD
-     - tail, cascoded load mirror, M6 and its copies, compensation, divider
+     - VR VSS TAIL O1P O1N G6 VO VB ICONST IBUF NBIAS HOLD
+     - tail (off while HOLD is low), cascoded load mirror, M6 and its
+       copies, the G6 preset, compensation, divider
    * - kv_bias
-     - VDD VSS VB VO CAS NBIAS PBIAS NREF C1 C2 LK
-     - PTAT bias from QP, CAS follower, leakage replica mirror
+     - VDD VR VSS VB VO CAS NBIAS PBIAS PV NREF C1 C2 LK CD HOLD
+     - PTAT bias from QP on VR, its copy on VDD, the CAS feed and filter
+       with their start-up boost, leakage replica mirror with floor currents
    * - kv_curv
-     - VDD VSS VB E CAS ICONST
+     - VR VSS VB E CAS ICONST
      - Q3 with its cascode, R3 and the constant-current sink
    * - kv_start
-     - VDD VSS VO PBIAS NREF HOLD
+     - VDD VSS VO PBIAS PV NREF HOLD F NJ
      - bias sense, HOLD with a release delay, a fading source-follower
        injector into VO and a sink that holds VO down while HOLD is low
    * - kv_buf
      - VDD VSS VO VREF FB IBUF
      - two-stage Miller follower
+   * - kv_rail
+     - VDD VSS VR VO NBIAS PV FADE PASS NJ
+     - PMOS pass device, its amplifier and DC servo, reference low-pass
+       from VO with its start-up preset, feedback divider, undervoltage
+       clamp
 
 Three ports differ from the plan. kv_ea has G6, the gate node of M6 and its
 copies, which the top level ties to O1P. It is a port so that loop_core can
@@ -68,7 +76,8 @@ break every loop through the amplifier at one place (see below). kv_bias and
 kv_start share NREF, the gate of the NMOS diode that carries the CAS follower's
 current, which the start-up uses as its reference. kv_buf has FB, its inverting
 input, which the top level ties to VREF so that loop_buf can break the buffer
-loop.
+loop. kv_start passes NJ, its injector's reference, to kv_rail, which uses it
+to preset the rail's reference during start-up.
 
 Changes from the plan
 ---------------------
@@ -450,7 +459,7 @@ What the drawn core does to the core loop
    collectors reach 1.73 V, and the start-up changes that held them to 1.42 V
    cost some operating points their convergence (see the failure notes).
 
-The top level on the extracted core (open)
+The top level on the extracted core
    ``make extracted`` writes the project's own copy of signoff's extraction,
    ``build/extracted/kv_core_own.spice``, with two edits
    (``layout/own_extraction.py``). Each of the 1300 npn13G2 units gets
@@ -481,19 +490,229 @@ The top level on the extracted core (open)
    signoff/kakvolt.toml trim_tc --corner tt --samples 30`` in a working copy
    with the layout key).
 
-   What still keeps the key out is the core loop. The array puts 0.40 pF from
-   EQ1 and 0.32 pF from C1 to VSS, mostly inside the kit's npn13G2 cell, and
-   with them the loop gain at tt lies within 5 dB of unity from 200 kHz to
-   1 MHz, with its phase near -148 degrees at 200 kHz, so the margin depends
-   on where in that plateau it crosses (37.4 degrees with the schematic's
-   compensation; removing either capacitance alone gave 55.8 or 52.7 degrees;
-   ``loop_core`` at tt by hand on copies of the extracted deck). The larger
-   compensation of the failure notes gives the margin, but with it loop_core
-   at ss_cold finds no operating point (Newton and gmin stepping meet a
-   singular matrix at the kit's rppd units), and the start-up lets the
-   collectors reach 1.51 V at ff_hot and 125 C. Until those are solved,
-   ``signoff/kakvolt.toml`` keeps the core's schematic, and the item stands in
-   the pending list.
+   The array puts 0.40 pF from EQ1 and 0.32 pF from C1 to VSS, mostly inside
+   the kit's npn13G2 cell. With them the core loop's gain at tt lay within
+   5 dB of unity from 200 kHz to 1 MHz, and the schematic's compensation of
+   that time left 37.4 degrees (``loop_core`` at tt on copies of the
+   extracted deck). The compensation is now sized on the extracted core
+   (XCC of 15 pF into S4 with XRZ, and XCG of 25 pF from G6 to VR), and
+   ``signoff/kakvolt.toml`` gives kv_core its layout key, so every bench runs
+   the extracted core: the core loop holds 62.4, 61.3 and 65.2 degrees at tt,
+   ss_cold and ff_hot (README, Results). The crossings record is older than
+   this circuit, so the drawn core's loop at the crossings (fast MOS at 2.7 V
+   and -40 C among them) has not been run.
+
+The internal rail, the quiet bias and the start-up on them
+----------------------------------------------------------
+
+The review after the drawn core (design review, findings V1 to V6) found that
+the supply reached the sense nodes directly: R_C1, R_C2, the amplifier and the
+bias sat on VDD. They now sit on VR, an internal rail.
+
+Rail (kv_rail)
+   A PMOS pass device XMP (20u/1u, two fingers) from VDD to VR. Its gate PG
+   sits on a diode XMD, a forty-sixth of XMP, so PG follows VDD and only the
+   pass device's own conductance couples the supply into VR. An NMOS pair
+   with a matching diode load on its other side compares FB, 25/45 of VR, with
+   VOF, VO through a two-section low-pass (two 1920 um rppd units and 4 pF,
+   a corner near 20 kHz). VR therefore sits at 1.8 VO, about 2.16 V. The
+   low-pass keeps the loop from VO through VR and the amplifier back to VO
+   below unity: VR feeds the amplifier whose output is VO. XCR (10 pF) on VR
+   sets the rail loop's dominant pole; XCFF across the upper divider makes FB
+   follow VR above 50 kHz.
+
+   The diode loads alone made the pair's halves carry the pass device's
+   forty-sixth, 0.8 to 1.2 times the half of the old tail of 1.25 bias units
+   over the corners, and VR sat at 1.77 VO at ss_cold and 1.84 VO at ff_hot
+   (failure notes, Rail amplifier offset). A DC servo now sets that balance:
+   a second pair on FB and VOF (XNA, XNB, about a twentieth of a bias unit
+   in XNT) with a PMOS mirror on VDD drives XMX, a PMOS that adds current
+   into PG beside XMD, so that FB meets VOF at DC whatever the pass device
+   carries. The tail XMT is two and a half bias units, so that its half
+   exceeds the diode's current at every corner. XMX must carry 0.48 to 0.73
+   of a bias unit over the corners; at 2.2u/4u it carries about 0.55 of one
+   with its gate on PV, the gate of the bias copy XMV0 on VDD, and XMXH
+   holds AX on PV while FADE is low, so that the servo starts near its
+   working point when the pass device is released and only trims XMX
+   after that. AX carries 2 pF to VDD, which by a hand estimate keeps the
+   servo's crossing with the main path below a few tens of kilohertz, more
+   than two decades below the rail loop's crossover (failure notes, The
+   rail's servo wound up during start-up, for the two starts tried before).
+   The operating point with the first servo (XMX 1u/10u, an op on a copy of
+   the psrr run at each corner, extracted core): XMX 0.35, 0.66 and 1.18 uA
+   at ss_cold, tt and ff_hot, XMD 0.56, 0.66 and 0.81 uA, and FB 1.1, 1.8
+   and 2.9 mV above VOF, the servo's own offset, so that VR is 1.802, 1.803
+   and 1.804 VO.
+
+   ``loop_rail`` breaks the loop at the pass device's drain (port PASS):
+   63.2 degrees at 5.5 MHz with 31.7 dB of gain margin at tt, and the
+   loop gain at DC is 90 dB (``signoff sim signoff/kakvolt.toml loop_rail
+   --corner tt``, extracted core); with the first servo 70.8 degrees at
+   4.4 MHz at ss_cold, where the pass device keeps 0.34 V over VDSAT, and
+   56.5 degrees at 6.5 MHz at ff_hot.
+   The doubled tail raised the main pair's transconductance, which moved the
+   crossover up from 3.6 MHz and took 13 degrees from the margin.
+
+   Supply rejection (``signoff sim signoff/kakvolt.toml psrr --corner
+   tt,ss_cold``, extracted core): at tt 72.3 dB at VREF, VR -57.7 dB, CAS
+   -70.2 dB, D1-D2 -77.9 dB and at least 42.3 dB from 10 Hz to 10 MHz; at
+   ss_cold 65.5 dB, VR -51.1 dB, CAS -64.0 dB, D1-D2 -68.9 dB and 42.1 dB.
+   The core loop reads 62.6 degrees at 362 kHz at tt and 61.4 degrees at
+   348 kHz at ss_cold, the buffer loop 76.5 and 80.5 degrees (``signoff sim
+   ... loop_core`` and ``loop_buf``, same corners). The README's results
+   table gives every corner from the sign-off run.
+
+   The pass device is held fully on while FADE, the start-up's fade ramp, is
+   low, and an undervoltage clamp (XMUVP, XMUVN, XMUVK) turns it on whenever
+   FB is below about one NMOS threshold. Through the same phase AX sits on
+   PV, and VOF is preset from VO (next section).
+
+CAS and the bias
+   CAS is one diode VGS (XMF) above VO, fed from VDD by a cascoded PMOS copy
+   of the bias (XMNC, XMNCC, XMPF, XMV1, XMV1C) and filtered by XRCAS and
+   XCCAS. Q_P's collector goes to the PBIAS diode through the clamp XMCP,
+   whose gate follows VB, so the bias starts from VB alone. The leakage
+   mirror is a wide-swing cascode on VR with floor currents of about 2 nA
+   (XMFR, XMFD, XMFK, XMF1, XMF2), so no node is set by leakage.
+
+Start-up on the rail
+   While HOLD is low the pass device is on (VR near VDD), the amplifier's
+   tail is off, G6 sits on GH, the gate of an M6 unit at a quarter of an
+   NBIAS unit, and CAS is charged through a bypass of its filter by a copy
+   of four feed units. At release the first stage takes G6 over, and the
+   pass device follows FADE, so the rail regulates only once the core loop
+   holds VO. HOLD is released about 5 us after the bias is sensed (0.25 pF
+   on R), so that CAS is up by then.
+
+   The rail's reference VOF comes from VO through a 2 Mohm low-pass, which
+   would leave it far behind VO at release: it charges from 0 V with the
+   supply. While the injector is on, XMOB (gate on NJ) ties VOF to VO until
+   both pass about one threshold under NJ, so the rail takes over from a
+   reference near VO's final value, and VR reaches 1.8 VO without the sag
+   and slow climb that otherwise keep VREF out of its 1% band. XMOB stops
+   short of VO's overshoot at -40 C, which a plain switch on FADE followed
+   into VR and back.
+
+   VREF settles within 1% on the 1 us ramp in 28.0 and 41.8 us at tt, 40.2
+   and 18.1 us at ss_cold and 23.6 and 36.2 us at ff_hot, at -40 and 125 C,
+   and before the supply reaches 2.7 V on every 1 ms ramp. The collectors
+   reach at most 1.41 V (ff_hot, 125 C, 1 us ramp) and HOLD is released once
+   in every run (``signoff sim signoff/kakvolt.toml startup``, extracted
+   core). The failure notes give the runs that led here (The rail's pass
+   device released with HOLD, G6 slewed on the tail current after release,
+   CAS rose on the feed alone, The rail's servo wound up during start-up, VR
+   sagged after release at ss_cold and 125 C).
+
+Supply steps
+   ``supply_step`` powers the reference up to 2.7 V, lets it settle for
+   150 us, then steps the supply to 3.6 V and back with 1 us edges, 80 us
+   apart, at each corner's process and temperature. VR and the amplifier
+   on it see the step only through the pass device, whose gate follows VDD
+   on its diode, and CAS is fed by a current. The collectors stay at or
+   below 1.21 V, HOLD stays high, and VREF moves by at most 6.1 mV (ss_cold,
+   step down) and stays within 1% (``signoff sim signoff/kakvolt.toml
+   supply_step``, extracted core). The rows step_collector_max and
+   step_hold hold the collectors to 1.5 V and HOLD high.
+
+Headroom
+   VDS less VDSAT of the stacked devices at the end of a 200 us power-up
+   (``benches/headroom.sp`` with ``signoff sim ... --schematic`` on a scratch
+   configuration that adds sf and fs at 2.7 V and -40 C; schematic core,
+   since the deck reads kv_core's devices by name), in volts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device
+        - tt
+        - ss_cold
+        - ff_hot
+        - sf, 2.7 V, -40 C
+        - fs, 2.7 V, -40 C
+      * - XMP (rail pass device)
+        - 0.906
+        - 0.378
+        - 1.099
+        - 0.387
+        - 0.380
+      * - XM2 (input pair, needs 0.2)
+        - 0.403
+        - 0.294
+        - 0.572
+        - 0.346
+        - 0.250
+      * - XMC1, XMC2 (collector cascodes)
+        - 0.382
+        - 0.485
+        - 0.222
+        - 0.476
+        - 0.480
+      * - XM3, XM4 (load mirror)
+        - 0.145
+        - 0.107
+        - 0.211
+        - 0.111
+        - 0.113
+      * - XM3C (diode-side cascode)
+        - 0.300
+        - 0.503
+        - -0.001
+        - 0.426
+        - 0.475
+      * - XM4C (output-side cascode)
+        - 0.433
+        - 0.626
+        - 0.143
+        - 0.548
+        - 0.600
+      * - XMV1 (CAS feed)
+        - 0.162
+        - 0.110
+        - 0.241
+        - 0.110
+        - 0.109
+      * - XML0, XML1, XML2 (leakage mirror)
+        - 0.188
+        - 0.133
+        - 0.210
+        - 0.137
+        - 0.138
+      * - XML0C (mirror input cascode)
+        - 0.139
+        - 0.389
+        - -0.089
+        - 0.311
+        - 0.360
+      * - XMCP (Q_P collector clamp)
+        - 0.152
+        - 0.109
+        - 0.192
+        - 0.197
+        - 0.069
+      * - XMS1 (curvature sink cascode)
+        - 0.165
+        - 0.083
+        - 0.284
+        - 0.079
+        - 0.082
+
+   Every other stacked device keeps at least 0.12 V (XMFD, 0.123 V at
+   ff_hot), and the collectors sit 0.12 to 0.15 V above VB. Four devices
+   miss the 0.1 V of the design review: XM3C at ff_hot sits at the edge of
+   saturation, XML0C is in triode at 125 C as its comment allows (XML0 and
+   XML1 keep equal drains), XMCP at fs and XMS1 at cold sit 0.07 to 0.08 V
+   over VDSAT. They are open items of the headroom budget; XMTS, the tail
+   switch, is meant to be in triode.
+
+Operating points
+   ``benches/op_guess.py`` runs the idd power-up at tt, ss_cold and ff_hot and
+   writes the last point of every net of the cells (the drawn core's inner
+   nets excepted) into ``benches/operating_point.inc``; ``--nets`` rewrites
+   the idd deck's list of those nets from the cells. Every DC and ac bench
+   includes the file, starts every npn13G2 unit off, runs Newton alone and
+   checks its solution (VO above 1 V, the injector off and VR within 2% of
+   1.8 VO), so a bench without an operating point fails within minutes
+   (failure notes, Every unit starts Newton off).
 
 Measured results
 ----------------

@@ -249,3 +249,116 @@ schematic, and at crossings of its own. These findings are numbered T1 to T8.
        marked, and fails only when a bench gives no figure. The README's
        set-up and ``.ci/run`` install matplotlib.
      - ``make`` on a clean clone.
+
+Review after the drawn core
+---------------------------
+
+The third review measured why supply rejection missed at every corner once the
+core was drawn: the collectors, the sense loads and the amplifier rode on VDD,
+and several nodes were biased by leakage alone. These findings are numbered V1
+to V8. The structure below is in the design; where a row still misses, the last
+column says so and signoff/pending carries it with its best figure. Figures are
+from runs on the extracted core (``signoff sim signoff/kakvolt.toml BENCH``,
+which simulates kv_core from its layout key) unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - R_C1, R_C2, the whole amplifier and the bias sat on VDD, so the supply
+       entered the sense nodes directly and the loop multiplied only about
+       6 dB of the path's own rejection (psrr_10k 39.6, 32.2 and 42.8 dB).
+     - Blocks psrr_10k, psrr_vo_10k and sense_ripple_10k.
+     - kv_rail: a PMOS pass device from VDD to VR, its gate on a diode that
+       follows VDD, driven by an NMOS pair that compares 25/45 of VR with a
+       low-passed VO; the loads, the amplifier, M6 and its copies, the PTAT
+       bias and the leakage mirror are on VR. XCCD and XRZD are gone.
+     - ``psrr`` (one ``signoff sim`` run at each corner, with the rail's
+       servo of V7): psrr_10k 72.3, 65.5 and 72.9 dB at tt, ss_cold and
+       ff_hot, psrr_vo_10k 73.2, 65.9 and 74.8 dB, sense -77.9, -68.9 and
+       -80.9 dB, CAS -70.2, -64.0 and -71.5 dB, lowest PSRR 42.3, 42.1 and
+       42.3 dB.
+   * - V2
+     - On the drawn core the core loop fell to 37 degrees with the schematic's
+       compensation.
+     - Blocks pm_core on the extracted core.
+     - XCC 15 pF with XRZ about 4 kohm into S4, XCG 25 pF from G6 to VR,
+       M6 units 16u/4u; loop_core probes between O1P and G6 referred to VR.
+     - ``loop_core`` (one run at each corner): 62.6, 61.4 and 65.3 degrees
+       at tt, ss_cold and ff_hot; ``loop_buf``: 76.5, 80.5 and 71.4 degrees.
+   * - V3
+     - On a 1 us ramp the collectors reached 1.73 V, and the top level still
+       ran the core's schematic.
+     - Blocks collector_max and the drawn-core rows.
+     - kv_core has its layout key in signoff/kakvolt.toml. While HOLD is
+       low the CAS filter is bypassed and a copy of four feed units charges
+       CAS, the amplifier's tail is off and G6 sits on a preset a few tens
+       of millivolts from its working point; the pass device stays on until
+       the fade ramp FADE rises.
+     - ``startup`` at every corner: 1 us ramps 28.0 and 41.8 us at tt, 40.2
+       and 18.1 us at ss_cold, 23.6 and 36.2 us at ff_hot (-40 and 125 C),
+       collectors at most 1.41 V; VOF is preset from VO through XMOB (failure
+       notes, VR sagged after release at ss_cold and 125 C).
+   * - V4
+     - CAS came from a resistor on VDD and carried the supply into every
+       collector cascode; the PTAT bias started through CAS.
+     - Blocks psrr at every corner, start-up order.
+     - CAS is one diode VGS above VO, fed by a cascoded PMOS copy of the
+       bias from VDD, filtered by XRCAS and XCCAS; Q_P's collector goes to
+       the PBIAS diode through the clamp XMCP.
+     - ``psrr`` (cas_10k_db, row cas_ripple_10k): -66.7 dB at tt.
+   * - V5
+     - Nodes biased by leakage alone (LK, the mirror's outputs, the start-up's
+       latch nodes) made Newton fail or land anywhere, and the DC benches
+       leaned on the transient fallback.
+     - Blocks every DC and ac bench at ff_hot and some mismatch samples.
+     - Floor currents of about 2 nA in the leakage mirror; every DC bench
+       rejects an operating point from the fallback; guesses for every
+       cell net and every net of the extraction from one settled power-up
+       per corner (``benches/op_guess.py``). The rail has an undervoltage
+       clamp, since gmin stepping found a second state at ff_hot with VR at
+       0.71 V. Newton from ngspice's usual initial junction state cycles on
+       single npn13G2 units at 20 C and above (the card's quasi-saturation
+       branch), so every unit starts Newton off
+       (benches/npn_initially_off.ngs), and the DC and ac benches run Newton
+       alone and stop on the first analysis without a solution. trim_tc
+       reaches 27 C from the guesses' own temperature at 2.7 V and 3.6 V.
+     - ``psrr``, ``loop_core``, ``loop_buf`` and ``loop_rail`` solve at
+       ff_hot by Newton in about a minute each, trim_span solves all 30
+       mismatch samples at tt (vref_sigma 2.87 mV) and the failed psrr run
+       at ff_hot before the units started off ended in 1.9 minutes (failure
+       notes, Every unit starts Newton off).
+   * - V6
+     - The rail needs headroom: every stacked device at least 0.1 V over
+       VDSAT and XM2 at least 0.2 V, at 2.7 V and -40 C.
+     - Blocks the rail's level.
+     - VR = 1.8 VO (about 2.15 V); the pass device keeps 0.9 V over VDSAT at
+       tt (``loop_rail`` prints pass_margin_v).
+     - ``benches/headroom.sp`` on the schematic at tt, ss_cold, ff_hot and
+       sf and fs at 2.7 V and -40 C (design notes, Headroom): XM2 keeps at
+       least 0.25 V; XM3C at ff_hot, XML0C at 125 C, XMCP at fs and XMS1 at
+       cold keep less than 0.1 V and stay open.
+   * - V7
+     - The rail amplifier's diode loads set the balance of its pair by the
+       pass device's current, so VR sat at 1.77 VO at ss_cold and 1.84 VO at
+       ff_hot, outside the benches' 2% check.
+     - Blocks every DC and ac bench at ss_cold and ff_hot.
+     - A slow DC servo (XNA, XNB, their mirror and XMX) adds current into PG
+       beside the gate diode, so that FB meets VOF at DC; the tail is two and
+       a half bias units. XMX's gate sits on PV while FADE is low, so that the
+       servo starts near its working current (design notes, Rail; failure
+       notes, The rail's servo wound up during start-up).
+     - Every DC and ac bench at every corner passes the 2% check of VR
+       against 1.8 VO (``.ci/run``); ``loop_rail`` 63.2 degrees at tt.
+   * - V8
+     - A 1 us step between 2.7 and 3.6 V on a running reference put the
+       collectors at 1.75 V and re-armed the start-up.
+     - Blocks collector_max.
+     - Internal rail VR, current-fed CAS.
+     - ``supply_step`` at each corner: collectors 1.21 V at most, HOLD high.

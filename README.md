@@ -8,11 +8,12 @@ cancels the curvature of V_BE, and a unity-gain buffer drives the VREF pin into 
 parallel with 240 kohm.
 
 ```
-          VDD ──┬─────────────┬──────────────┬──────────────────┐
+  VDD ──► rail (PMOS pass, amplifier with a DC servo, 25/45 of VR against low-passed VO) ──► VR ≈ 1.8·VO
+          VR ──┬─────────────┬──────────────┬──────────────────┐
                R_C2          R_C1            │                  │
-           D2 ─┤ (+C_D2)     ├─ D1 ──► EA (two-stage, cascode-compensated) ──► VO ──► BUF ──► VREF
+           D2 ─┤ (+C_D2)     ├─ D1 ──► EA on VR (two-stage, cascode-compensated) ──► VO ──► BUF (on VDD) ──► VREF
                M_C2          M_C1            │   M6 copies: I_CONST, I_BUF      │ R_A
-           C2 ─┤             ├─ C1 ◄── leakage replica (dummy ring, mirrored)  VB ──► bases of Q1, Q2, Q3, Q_P
+           C2 ─┤  CAS = VO + VGS, fed from VDD by a cascoded copy of the bias    VB ──► bases of Q1, Q2, Q3, Q_P
                Q2, 128 units Q1, 1024 units  ▼                                  │ R_B
                │             R1         I_CONST ──► Q3 ──R3──┐                 VSS
                └──────┬──────┘                               │
@@ -21,7 +22,9 @@ parallel with 240 kohm.
                       VSS
 ```
 
-The cells are hand-written SPICE subcircuits in `cells/`, one block a file, and
+The load resistors, the amplifier and the PTAT bias run on VR, an internal rail regulated
+from VDD (`cells/kv_rail.spice`), so the supply reaches the sense nodes only through the
+rail's own rejection. The cells are hand-written SPICE subcircuits in `cells/`, one block a file, and
 `cells/kakvolt.spice` wires them into the top level. The npn array and the unit
 resistor strings inside them are typed out by `cells/gen_units.py` between
 `* begin generated` and `* end generated` lines. `doc/design.rst` explains the design
@@ -30,33 +33,42 @@ and `doc/failures.rst` the failures met on the way.
 
 ## Results
 
-Every figure below is from the schematic (transistors, with estimated wire loads), from one
-whole run of `.ci/run` on a clean clone of this circuit. kv_core is drawn, extracted and
-signed off on its own (see Checks), but the top-level rows still simulate its schematic.
-Start-up rows give the worst of both ramps (1 us and 1 ms) and both temperature ends at
-each corner; mismatch rows use 30 fixed-seed samples at tt.
+The figures below are from the extracted core (kv_core's layout key, the other cells from
+their netlists), from the sign-off run of `.ci/run` on a clean clone of commit 083e715
+(25 minutes on this machine's 8 cores). That commit added XMOB, the rail's start-up preset,
+which also adds a mismatch draw ahead of every other cell in the netlist, so the 30
+fixed-seed samples are not those of the circuit before it (trim_span's tt sample 1 read
+1.20051 V, and 1.19737 V in a copy of that run with XMOB removed).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| TC after trim (tc_typical, tc_corners) | at most 15 (tt), 25 ppm/C | 3.25 | 4.36 | 4.13 | met, schematic |
-| TC after trim, stretch | at most 8 ppm/C | 3.25 | | | met, schematic |
-| TC after trim, worst of 30 mismatch samples | at most 40 ppm/C | 17.84 | | | met, schematic |
-| V_REF at the picked code, 27 C | 1.199 to 1.201 V | 1.19995 | 1.20002 | 1.19997 | met |
-| Untrimmed V_REF at mid code | 1.19 to 1.21 V | 1.19995 | | | met |
-| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 1.54 | | | met |
-| Trim span above mid code | at least 20 mV | 23.38 | | | met |
-| Trim span below mid code | at least 20 mV | 21.76 | | | met |
-| PSRR at 10 kHz at VREF | at least 45 dB | 39.55 | 32.19 | 42.80 | missed, pending |
-| PSRR at 10 kHz at VO (own row) | at least 45 dB | 39.52 | 32.15 | 42.65 | missed, pending |
-| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -45.9 | -45.0 | -46.7 | missed, pending |
-| Supply current less the load | at most 50 uA | 37.3 | | | met |
-| Start-up time to 1% | at most 50 us | 26.0 | 29.8 | 18.8 | met |
-| Settled V_REF after power-up | 1.17 to 1.23 V | 1.1991 to 1.1997 | 1.2027 to 1.2078 | 1.1951 to 1.1970 | met |
-| Highest npn13G2 collector voltage | at most 1.5 V | 1.362 | 1.231 | 1.480 | met |
-| Phase margin, core loop | at least 55 deg | 71.6 | 83.0 | 67.0 | met |
-| Phase margin, buffer loop | at least 55 deg | 76.4 | 80.9 | 71.5 | met |
-| Leakage replica residual at 125 C (own row) | within 0.05 % | -0.013 | 0.002 | -0.015 | met |
+| TC after trim (tc_typical, tc_corners) | at most 15 (tt), 25 ppm/C | 5.75 | 3.81 | 6.88 | met |
+| TC after trim, stretch | at most 8 ppm/C | 5.75 | | | met at tt |
+| TC after trim, 30 mismatch samples | at most 40 ppm/C | 13.78 (worst) | | | met |
+| V_REF at the picked code, 27 C | 1.199 to 1.201 V | 1.19953 | 1.19967 | 1.19955 | met |
+| Untrimmed V_REF, mid code, 27 C | 1.19 to 1.21 V | 1.20093 | | | met |
+| Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 1.89 | | | met |
+| Trim span above and below mid code | at least 20 mV | 23.5, 21.8 | | | met |
+| Leakage replica residual at 125 C (own row) | within 0.05 % | -0.032 | -0.024 | -0.036 | met |
+| PSRR at 10 kHz at VREF | at least 45 dB | 74.0 | 68.1 | 73.8 | met |
+| PSRR at 10 kHz at VO (own row) | at least 45 dB | 75.0 | 68.5 | 76.0 | met |
+| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -80.5 | -71.8 | -82.9 | met |
+| CAS ripple at 10 kHz (own row) | at most -60 dB | -71.8 | -66.5 | -72.4 | met |
+| Lowest PSRR, 10 Hz to 10 MHz (own row) | at least 20 dB | 42.3 | 42.1 | 42.2 | met |
+| Phase margin, core loop | at least 55 deg | 62.4 | 61.3 | 65.2 | met |
+| Phase margin, buffer loop | at least 55 deg | 76.5 | 80.4 | 71.3 | met |
+| Phase margin, rail loop (own row) | at least 55 deg | 63.2 | 70.6 | 56.3 | met |
+| Supply current less the load | at most 50 uA | 45.1 | | | met |
+| Start-up time to 1%, 1 us ramps, -40 and 125 C | at most 50 us | 28.0, 41.8 | 40.2, 18.1 | 23.6, 36.2 | met; every 1 ms ramp gives 0 |
+| Highest npn13G2 collector, power-up and regulation | at most 1.5 V | 1.22 | 1.20 | 1.41 | met |
+| Highest npn13G2 collector, 1 us supply steps 2.7 to 3.6 V and back (own row) | at most 1.5 V | 1.21 | 1.20 | 1.16 | met |
+| HOLD falls during the supply steps (own row) | none | 0 | 0 | 0 | met |
 | Model against transistors | at most 0.5 mV | | | | not built, pending |
+
+A 1 ms ramp settles before the supply reaches 2.7 V, so its start-up time is 0 us. The
+settled, untrimmed VREF after power-up lies between 1.1964 and 1.2092 V over the twelve
+power-ups, and the highest collector of any of them is 1.41 V (ff_hot, 125 C, 1 us ramp).
+In the supply steps VREF stays within 1% of its value before the steps at every corner.
 
 `make curvature` shows what the curvature branch does: after trim at tt the box over -40
 to 125 C is 0.64 mV (3.25 ppm/C) with the branch and 1.69 mV (8.54 ppm/C) on a copy with R3
@@ -84,7 +96,7 @@ run` on each configuration in `signoff/`:
 
 | Configuration | What it judges |
 |---|---|
-| `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, and the circuit fault `tests/faults/cc_diode_side.patch` |
+| `signoff/kakvolt.toml` | every row of the specification and the project's own rows, at tt, ss_cold and ff_hot, with mismatch at tt, on the extracted core (kv_core's layout key), and the circuit faults `tests/faults/cc_diode_side.patch` and `tests/faults/loads_on_vdd.patch` |
 | `signoff/kv_core.toml` | the drawn core: the kit's DRC deck, LVS against `cells/kv_core.spice`, the extraction, the row core_ripple_10k on the core alone, and the layout fault `tests/faults/q2_collector_on_c1.patch` |
 
 One check has no second copy in the project, as an exception to writing our own. The
@@ -93,21 +105,33 @@ distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR
 the project writes no rule script of its own for them, since it would only repeat a
 check that signoff makes.
 
-`.ci/run` on a clean clone took 18.5 minutes on this machine's 8 cores, with the arrays
-doubled and the core still simulated from its schematic. Of the 106 core-minutes that the
-benches of `signoff/kakvolt.toml` took (from the first to the last file of each run
-folder), trim_tc used 63% (30 mismatch samples at tt, each start now tried as an operating
-point first), startup 16%, trim_span 7%, psrr 5%, loop_core and loop_buf 3 to 4% each,
-leakage 2% and idd 1%.
+`.ci/run` on a clean clone of commit 083e715 took 25 minutes on this machine's 8 cores
+(pytest 18 s; in the sign-off, side by side, trim_tc's 33 runs took 9 minutes, the twelve
+start-up runs 11 minutes with 9 for the longest, a 1 ms ramp, and supply_step's three runs
+3 minutes).
+Its verdicts were SIGNOFF OPEN for `signoff/kakvolt.toml`, where model_error and the
+loads-on-VDD fault, both in `signoff/pending`, are all that failed, and SIGNOFF PASS for
+`signoff/kv_core.toml`.
 
 ## Commands
 
     make            # the typical-corner benches and the resulting VREF
     make test       # pytest, then signoff run on every configuration in signoff/
     make extracted  # build/extracted/kv_core_own.spice, the project's copy of the extracted core
+    make guesses    # the benches' operating-point guesses from a settled power-up at each corner,
+                    # and the script that starts every npn unit off (benches/op_guess.py)
     make crossings  # the project's own crossings and the 30-sample rows at ss_cold and ff_hot, into doc/crossings.rst
 
-`make crossings` took 85 minutes on the 8 cores; its misses are listed in `doc/crossings.rst`.
+`make crossings` took 85 minutes on the 8 cores for the circuit before the rail's servo and
+the benches' present operating points; its misses are listed in `doc/crossings.rst`, which
+is from that run and has not been run again on this circuit.
+
+Every DC and ac bench finds its operating point by Newton alone, from
+`benches/operating_point.inc` (every net of the cells and of the extraction, from a settled
+power-up at each corner) with every npn13G2 unit started off
+(`benches/npn_initially_off.ngs`), and a bench without one ends with ngspice's error within
+minutes. Both files are generated by `make guesses`, which must run again when a cell's nets
+or the drawn core change; a test fails when the script no longer names every unit.
 `make curvature` runs the trimmed temperature sweep at tt with the curvature branch and
 again on a copy with R3 left open, and writes `doc/curvature.png`.
 
