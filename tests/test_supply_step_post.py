@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kakvolt.spice import read_prints
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "supply_step_post.py"
 
@@ -72,15 +74,6 @@ def _run(folder):
     )
 
 
-def _figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            values[name] = float(value)
-    return values
-
-
 def _peak(columns, t, name, at, value):
     columns[name][np.argmin(np.abs(t - at))] = value
 
@@ -89,7 +82,7 @@ def test_recovery_and_dip_of_each_step(tmp_path):
     t = _time()
     result = _run(_write(tmp_path, t, _waves(t)))
     assert result.returncode == 0, result.stderr
-    values = _figures(result.stdout)
+    values = read_prints(result.stdout)
     expected = TAU * np.log(DIP / (0.01 * 1.2)) * 1e6
     assert values["up_recover_us"] == pytest.approx(expected, abs=0.05)
     assert values["down_recover_us"] == pytest.approx(expected, abs=0.05)
@@ -103,7 +96,7 @@ def test_a_quiet_step_recovers_at_once(tmp_path):
     t = _time()
     result = _run(_write(tmp_path, t, _waves(t, dips=())))
     assert result.returncode == 0, result.stderr
-    values = _figures(result.stdout)
+    values = read_prints(result.stdout)
     assert values["up_recover_us"] == 0
     assert values["down_vref_dev_mv"] == pytest.approx(0, abs=1e-6)
 
@@ -116,7 +109,7 @@ def test_highest_collector_from_either_step(tmp_path, up_peak, down_peak):
     _peak(columns, t, "cd", T_DOWN + 2e-6, down_peak)
     result = _run(_write(tmp_path, t, columns))
     assert result.returncode == 0, result.stderr
-    values = _figures(result.stdout)
+    values = read_prints(result.stdout)
     assert values["vc_max_v"] == pytest.approx(1.68)
     assert values["up_vc_max_v"] == pytest.approx(up_peak)
     assert values["down_vc_max_v"] == pytest.approx(down_peak)
@@ -129,7 +122,7 @@ def test_collector_peak_of_the_power_up_is_not_counted(tmp_path):
     _peak(columns, t, "c1", 120e-6, 1.9)
     result = _run(_write(tmp_path, t, columns))
     assert result.returncode == 0, result.stderr
-    assert _figures(result.stdout)["vc_max_v"] == pytest.approx(1.3)
+    assert read_prints(result.stdout)["vc_max_v"] == pytest.approx(1.3)
 
 
 def test_hold_falls_in_each_step(tmp_path):
@@ -140,7 +133,7 @@ def test_hold_falls_in_each_step(tmp_path):
     columns["hold"][(t > T_DOWN + 9e-6) & (t < T_DOWN + 12e-6)] = 0.2
     result = _run(_write(tmp_path, t, columns))
     assert result.returncode == 0, result.stderr
-    values = _figures(result.stdout)
+    values = read_prints(result.stdout)
     assert values["up_hold_falls"] == 1
     assert values["down_hold_falls"] == 2
     assert values["hold_falls"] == 3
@@ -152,7 +145,7 @@ def test_hold_low_across_the_second_edge_counts_once(tmp_path):
     columns["hold"][(t > T_DOWN - 5e-6) & (t < T_DOWN + 5e-6)] = 0.0
     result = _run(_write(tmp_path, t, columns))
     assert result.returncode == 0, result.stderr
-    values = _figures(result.stdout)
+    values = read_prints(result.stdout)
     assert values["up_hold_falls"] == 1
     assert values["down_hold_falls"] == 0
 
