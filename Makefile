@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 
 CONFIG := signoff/kakvolt.toml
-BENCHES := trim_span trim_tc psrr loop_core loop_buf loop_rail leakage idd startup
+BENCHES := trim_span trim_tc psrr loop_core loop_buf loop_rail leakage idd startup supply_step
 PYTHON ?= python3
 # KLayout's Python, with the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

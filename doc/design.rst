@@ -499,8 +499,9 @@ The top level on the extracted core
    ``signoff/kakvolt.toml`` gives kv_core its layout key, so every bench runs
    the extracted core: the core loop holds 62.4, 61.3 and 65.2 degrees at tt,
    ss_cold and ff_hot (README, Results). The crossings record is older than
-   this circuit, so the drawn core's loop at the crossings (fast MOS at 2.7 V
-   and -40 C among them) has not been run.
+   this circuit, so the drawn core's loops have not been run at any crossing,
+   fast MOS at 2.7 V and -40 C (ff_cold_lv in the crossings configuration)
+   among them.
 
 The internal rail, the quiet bias and the start-up on them
 ----------------------------------------------------------

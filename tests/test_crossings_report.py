@@ -86,3 +86,18 @@ def test_a_row_the_configuration_lacks_fails(tmp_path):
     values_path, report_path = _write(tmp_path)
     with pytest.raises(ReportError, match="lacks"):
         render(read_values(values_path), read_report(report_path), {}, [], "abc1234", "2026-12-25")
+
+
+def test_the_crossings_follow_the_sign_off_benches_and_rows():
+    import tomllib
+    root = Path(__file__).resolve().parents[1]
+    signoff = tomllib.loads((root / "signoff" / "kakvolt.toml").read_text())
+    crossings = tomllib.loads((root / "crossings" / "kakvolt_crossings.toml").read_text())
+    benches = {bench["name"]: bench for bench in crossings["bench"]}
+    for bench in signoff["bench"]:
+        assert benches.get(bench["name"]) == bench, bench["name"]
+    assert crossings["cell"] == signoff["cell"]
+    rows = {row["name"]: row for row in crossings["spec"]}
+    for name in ("pm_rail", "leakage_residual", "step_collector_max", "step_hold"):
+        own = next(row for row in signoff["spec"] if row["name"] == name)
+        assert rows.get(name) == own, name

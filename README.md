@@ -55,9 +55,9 @@ fixed-seed samples are not those of the circuit before it (trim_span's tt sample
 | Sense-node ripple at 10 kHz (own row) | at most -60 dB | -80.5 | -71.8 | -82.9 | met |
 | CAS ripple at 10 kHz (own row) | at most -60 dB | -71.8 | -66.5 | -72.4 | met |
 | Lowest PSRR, 10 Hz to 10 MHz (own row) | at least 20 dB | 42.3 | 42.1 | 42.2 | met |
-| Phase margin, core loop | at least 55 deg | 62.4 | 61.3 | 65.2 | met |
-| Phase margin, buffer loop | at least 55 deg | 76.5 | 80.4 | 71.3 | met |
-| Phase margin, rail loop (own row) | at least 55 deg | 63.2 | 70.6 | 56.3 | met |
+| Phase margin, core loop | at least 55 deg | 62.4 | 61.3 | 65.2 | met at the three corners; not run at the crossings, pending |
+| Phase margin, buffer loop | at least 55 deg | 76.5 | 80.4 | 71.3 | met at the three corners; not run at the crossings, pending |
+| Phase margin, rail loop (own row) | at least 55 deg | 63.2 | 70.6 | 56.3 | met at the three corners; not run at the crossings, pending |
 | Supply current less the load | at most 50 uA | 45.1 | | | met |
 | Start-up time to 1%, 1 us ramps, -40 and 125 C | at most 50 us | 28.0, 41.8 | 40.2, 18.1 | 23.6, 36.2 | met; every 1 ms ramp gives 0 |
 | Highest npn13G2 collector, power-up and regulation | at most 1.5 V | 1.22 | 1.20 | 1.41 | met |
@@ -124,7 +124,9 @@ loads-on-VDD fault, both in `signoff/pending`, are all that failed, and SIGNOFF 
 
 `make crossings` took 85 minutes on the 8 cores for the circuit before the rail's servo and
 the benches' present operating points; its misses are listed in `doc/crossings.rst`, which
-is from that run and has not been run again on this circuit.
+is from that run and has not been run again on this circuit. So none of the three loops has
+been run at a crossing on the drawn core, fast MOS at 2.7 V and -40 C among them
+(`signoff/pending`, crossings).
 
 Every DC and ac bench finds its operating point by Newton alone, from
 `benches/operating_point.inc` (every net of the cells and of the extraction, from a settled
