@@ -38,7 +38,11 @@ their netlists), from the sign-off run of `.ci/run` on a clean clone of commit 0
 (25 minutes on this machine's 8 cores). That commit added XMOB, the rail's start-up preset,
 which also adds a mismatch draw ahead of every other cell in the netlist, so the 30
 fixed-seed samples are not those of the circuit before it (trim_span's tt sample 1 read
-1.20051 V, and 1.19737 V in a copy of that run with XMOB removed).
+1.20051 V, and 1.19737 V in a copy of that run with XMOB removed). In the sign-off run of
+commit 27f991d, which gave the same figures, signoff's own table marks every row "met on the
+schematic", while its notes name every cell but kv_core as simulated from its netlist, and
+all 95 `cells.spice` files of the runs under `build/signoff/kakvolt/spec/` hold kv_core as
+"extracted by the project".
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
