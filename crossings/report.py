@@ -65,8 +65,8 @@ def read_rows(config):
             data = tomllib.loads((ROOT / path).read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise ReportError(f"{path}: {error}") from None
-        if "include" in data:
-            pending.append(pathlib.Path(data["include"]))
+        included = data.get("include", [])
+        pending += [pathlib.Path(name) for name in ([included] if isinstance(included, str) else included)]
         corners += data.get("corner", [])
         for spec in data.get("spec", []):
             rows[spec["name"]] = spec

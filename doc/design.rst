@@ -496,7 +496,7 @@ The top level on the extracted core
    that time left 37.4 degrees (``loop_core`` at tt on copies of the
    extracted deck). The compensation is now sized on the extracted core
    (XCC of 15 pF into S4 with XRZ, and XCG of 25 pF from G6 to VR), and
-   ``signoff/kakvolt.toml`` gives kv_core its layout key, so every bench runs
+   ``benches/benches.toml`` gives kv_core its layout key, so every bench runs
    the extracted core: the core loop holds 62.4, 61.3 and 65.2 degrees at tt,
    ss_cold and ff_hot (README, Results). The crossings record is older than
    this circuit, so the drawn core's loops have not been run at any crossing,

@@ -296,7 +296,7 @@ which simulates kv_core from its layout key) unless the schematic is named.
      - On a 1 us ramp the collectors reached 1.73 V, and the top level still
        ran the core's schematic.
      - Blocks collector_max and the drawn-core rows.
-     - kv_core has its layout key in signoff/kakvolt.toml. While HOLD is
+     - kv_core has its layout key in benches/benches.toml. While HOLD is
        low the CAS filter is bypassed and a copy of four feed units charges
        CAS, the amplifier's tail is off and G6 sits on a preset a few tens
        of millivolts from its working point; the pass device stays on until

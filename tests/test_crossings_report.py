@@ -50,11 +50,22 @@ def test_no_misses_says_so(tmp_path):
     assert "None: every row held" in text
 
 
-def test_the_locked_rows_are_read_through_the_include():
+def test_the_locked_and_own_rows_are_read_through_the_includes():
     rows, corners = read_rows("crossings/kakvolt_crossings.toml")
     assert rows["psrr_10k"]["min"] == 45
+    assert rows["pm_rail"]["min"] == 55
+    assert rows["supply_hysteresis"]["max"] == 1
     names = [corner["name"] for corner in corners]
     assert "tt" in names and "ff_hot_lv" in names
+
+
+def test_a_single_include_is_read_as_a_list_of_one(tmp_path):
+    inner = tmp_path / "inner.toml"
+    inner.write_text('[[spec]]\nname = "pm_rail"\nmin = 55\n')
+    outer = tmp_path / "outer.toml"
+    outer.write_text(f'include = "{inner}"\n[[spec]]\nname = "own"\nmax = 1\n')
+    rows, _ = read_rows(outer)
+    assert sorted(rows) == ["own", "pm_rail"]
 
 
 def test_a_value_that_is_no_number_fails(tmp_path):
@@ -87,17 +98,3 @@ def test_a_row_the_configuration_lacks_fails(tmp_path):
     with pytest.raises(ReportError, match="lacks"):
         render(read_values(values_path), read_report(report_path), {}, [], "abc1234", "2026-12-25")
 
-
-def test_the_crossings_follow_the_sign_off_benches_and_rows():
-    import tomllib
-    root = Path(__file__).resolve().parents[1]
-    signoff = tomllib.loads((root / "signoff" / "kakvolt.toml").read_text())
-    crossings = tomllib.loads((root / "crossings" / "kakvolt_crossings.toml").read_text())
-    benches = {bench["name"]: bench for bench in crossings["bench"]}
-    for bench in signoff["bench"]:
-        assert benches.get(bench["name"]) == bench, bench["name"]
-    assert crossings["cell"] == signoff["cell"]
-    rows = {row["name"]: row for row in crossings["spec"]}
-    for name in ("pm_rail", "leakage_residual", "step_collector_max", "step_hold"):
-        own = next(row for row in signoff["spec"] if row["name"] == name)
-        assert rows.get(name) == own, name

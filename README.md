@@ -96,7 +96,9 @@ is about 1.5 mV.
 ## Checks
 
 `make test` runs the pytest suite of the project's own measurements and then `signoff
-run` on each configuration in `signoff/`:
+run` on each configuration in `signoff/`. `signoff/kakvolt.toml` takes its cells, benches
+and own rows from `benches/benches.toml`, which the crossings configuration
+(`crossings/kakvolt_crossings.toml`) includes too, with crossing corners and rows of its own:
 
 | Configuration | What it judges |
 |---|---|
