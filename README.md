@@ -63,7 +63,8 @@ all 95 `cells.spice` files of the runs under `build/signoff/kakvolt/spec/` hold 
 | Phase margin, buffer loop | at least 55 deg | 76.5 | 80.4 | 71.3 | met at the three corners; not run at the crossings, pending |
 | Phase margin, rail loop (own row) | at least 55 deg | 63.2 | 70.6 | 56.3 | met at the three corners; not run at the crossings, pending |
 | Supply current less the load | at most 50 uA | 45.1 | | | met |
-| Start-up time to 1%, 1 us ramps, -40 and 125 C | at most 50 us | 28.0, 41.8 | 40.2, 18.1 | 23.6, 36.2 | met; every 1 ms ramp gives 0 |
+| Start-up time to 1%, 1 us ramps, -40 and 125 C | at most 50 us | 28.0, 41.8 | 40.2, 18.1 | 23.6, 36.2 | met at each corner's own supply; every 1 ms ramp gives 0; fails at slow MOS, 3.6 V and 125 C (next row) |
+| Start-up time to 1% at 2.7 and 3.6 V, 1 us and 1 ms ramps, -40 and 125 C (own row) | at most 50 us | | 51.7 at 3.6 V and 125 C | | fails at slow MOS, 3.6 V and 125 C on the 1 us ramp; the other points not yet run in the sign-off; pending |
 | Highest npn13G2 collector, power-up and regulation | at most 1.5 V | 1.22 | 1.20 | 1.41 | met |
 | Highest npn13G2 collector, 1 us supply steps 2.7 to 3.6 V and back (own row) | at most 1.5 V | 1.21 | 1.20 | 1.16 | met |
 | HOLD falls during the supply steps (own row) | none | 0 | 0 | 0 | met |
