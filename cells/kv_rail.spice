@@ -52,9 +52,11 @@ XPB AX AXD VDD VDD sg13_hv_pmos w=2u l=4u ng=1
 * 0.55 of the bias copy XMV0 (4u/4u) on PV, the middle of the 0.48 to 0.73 of a bias unit
 * that it carries at ss_cold, tt and ff_hot, so that the servo only trims it
 XMX PG AX VDD VDD sg13_hv_pmos w=2.2u l=4u ng=1
-* About 2 pF to VDD: AX holds XMX's VSG through supply steps, and the capacitor sets the
-* servo's speed
-XCX VDD AX cap_cmim w=36u l=36u
+* About 1 pF to VDD: AX holds XMX's VSG through supply steps, and the capacitor sets the
+* servo's speed. With 2 pF the servo was still trimming XMX 40 us after release at ss, 3.6 V
+* and 125 C, and VR, 70 mV low, climbed back through the injector's fade and lifted VO by 1%
+* through XCC.
+XCX VDD AX cap_cmim w=25.5u l=25.5u
 * AX sits on PV, the bias copy's gate on VDD, while FADE is low, so that the servo starts
 * from XMX near its working current when the pass device is released. Left free, the servo
 * wound up while the pass device was held on (FB far above VOF), VR sagged to 2.07 V after
@@ -78,8 +80,10 @@ XCF VOF VSS cap_cmim w=52u l=52u
 * under NJ, the injector's reference (1.8 V at 125 C and 2.05 V at -40 C at ss_cold), so
 * the rail takes over from a VOF close to VO's final value. NJ is at VSS once the injector
 * has faded, and XMOB is off. Tied to VO through the whole fade instead, VOF followed VO's
-* overshoot at -40 C and the loop through VR made VO ring.
-XMOB VO NJ VOF VSS sg13_hv_nmos w=8u l=1u ng=1
+* overshoot at -40 C and the loop through VR made VO ring. At 8u/1u it barely conducted
+* with VO at 1.2 V and NJ at 1.85 V (ss, 2.7 V, 125 C), VOF lagged VO by 60 mV after
+* release, and VR's climb as it caught up lifted VO by more than 1% through XCC.
+XMOB VO NJ VOF VSS sg13_hv_nmos w=32u l=1u ng=1
 
 * Rail capacitor
 XCR VR VSS cap_cmim w=82u l=82u

@@ -535,10 +535,12 @@ Rail (kv_rail)
    with its gate on PV, the gate of the bias copy XMV0 on VDD, and XMXH
    holds AX on PV while FADE is low, so that the servo starts near its
    working point when the pass device is released and only trims XMX
-   after that. AX carries 2 pF to VDD, which by a hand estimate keeps the
-   servo's crossing with the main path below a few tens of kilohertz, more
-   than two decades below the rail loop's crossover (failure notes, The
-   rail's servo wound up during start-up, for the two starts tried before).
+   after that. AX carries 1 pF to VDD. With 2 pF a hand estimate put the
+   servo's crossing with the main path below a few tens of kilohertz; 1 pF
+   doubles it, still more than a decade and a half below the rail loop's
+   crossover, and lets the servo finish trimming XMX within the start-up
+   (design review, V9; failure notes, The rail's servo wound up during
+   start-up, for the two starts tried before).
    The operating point with the first servo (XMX 1u/10u, an op on a copy of
    the psrr run at each corner, extracted core): XMX 0.35, 0.66 and 1.18 uA
    at ss_cold, tt and ff_hot, XMD 0.56, 0.66 and 0.81 uA, and FB 1.1, 1.8
@@ -554,14 +556,13 @@ Rail (kv_rail)
    The doubled tail raised the main pair's transconductance, which moved the
    crossover up from 3.6 MHz and took 13 degrees from the margin.
 
-   Supply rejection (``signoff sim signoff/kakvolt.toml psrr --corner
-   tt,ss_cold``, extracted core): at tt 72.3 dB at VREF, VR -57.7 dB, CAS
-   -70.2 dB, D1-D2 -77.9 dB and at least 42.3 dB from 10 Hz to 10 MHz; at
-   ss_cold 65.5 dB, VR -51.1 dB, CAS -64.0 dB, D1-D2 -68.9 dB and 42.1 dB.
-   The core loop reads 62.6 degrees at 362 kHz at tt and 61.4 degrees at
-   348 kHz at ss_cold, the buffer loop 76.5 and 80.5 degrees (``signoff sim
-   ... loop_core`` and ``loop_buf``, same corners). The README's results
-   table gives every corner from the sign-off run.
+   Supply rejection (``signoff sim signoff/kakvolt.toml psrr``, extracted
+   core): at tt 75.0 dB at VREF, VR -62.0 dB, CAS -72.6 dB, D1-D2 -82.5 dB
+   and at least 42.3 dB from 10 Hz to 10 MHz; at ss_cold 70.9 dB, VR
+   -57.3 dB, CAS -69.0 dB, D1-D2 -75.4 dB and 42.1 dB. The core loop reads
+   62.2 degrees at 362 kHz at tt and 61.1 degrees at 348 kHz at ss_cold,
+   the buffer loop 76.5 and 80.4 degrees (``signoff sim ... loop_core`` and
+   ``loop_buf``). The README's results table gives every corner.
 
    The pass device is held fully on while FADE, the start-up's fade ramp, is
    low, and an undervoltage clamp (XMUVP, XMUVN, XMUVK) turns it on whenever
@@ -587,19 +588,34 @@ Start-up on the rail
 
    The rail's reference VOF comes from VO through a 2 Mohm low-pass, which
    would leave it far behind VO at release: it charges from 0 V with the
-   supply. While the injector is on, XMOB (gate on NJ) ties VOF to VO until
-   both pass about one threshold under NJ, so the rail takes over from a
-   reference near VO's final value, and VR reaches 1.8 VO without the sag
-   and slow climb that otherwise keep VREF out of its 1% band. XMOB stops
+   supply. While the injector is on, XMOB (gate on NJ, 32u/1u) ties VOF to
+   VO until both pass about one threshold under NJ, so the rail takes over
+   from a reference near VO's final value, and VR reaches 1.8 VO without the
+   sag and slow climb that otherwise keep VREF out of its 1% band. XMOB stops
    short of VO's overshoot at -40 C, which a plain switch on FADE followed
-   into VR and back.
+   into VR and back. It is wide because at 2.7 V and 125 C NJ sits only
+   about 0.65 V above VO at release; at 8u/1u VOF then lagged VO by about
+   60 mV.
 
-   VREF settles within 1% on the 1 us ramp in 28.0 and 41.8 us at tt, 40.2
-   and 18.1 us at ss_cold and 23.6 and 36.2 us at ff_hot, at -40 and 125 C,
-   and before the supply reaches 2.7 V on every 1 ms ramp. The collectors
-   reach at most 1.41 V (ff_hot, 125 C, 1 us ramp) and HOLD is released once
-   in every run (``signoff sim signoff/kakvolt.toml startup``, extracted
-   core). The failure notes give the runs that led here (The rail's pass
+   VR reaches VO only through XCC: while VR climbs, S4 climbs with it and
+   draws current through XCC that the first stage has to supply with an
+   offset, so VREF sits high by about 0.1 mV for each nanoampere (schematic
+   runs at ss and 125 C). The late movements of VR after release (VOF
+   catching up with VO, the servo trimming XMX) therefore have to be over
+   well before the end of the fade. The end of the bias boost moves S4 the
+   same way, as PCASC follows the bias back down; at 125 C this still lifts
+   VREF by up to 0.7% between 35 and 45 us at tt and ss_cold, inside the
+   band (the startup runs below).
+
+   VREF settles within 1% on the 1 us ramp in 25.5 and 19.9 us at tt, 38.0
+   and 18.7 us at ss_cold and 22.5 and 26.9 us at ff_hot, at -40 and 125 C;
+   at the other end of the supply range (own row startup_time_supply_ends)
+   in 29.0 and 15.3 us at tt and 2.7 V, 28.6 and 26.8 us at tt and 3.6 V,
+   36.7 and 27.2 us at ss_cold and 3.6 V and 28.0 and 12.6 us at ff_hot and
+   2.7 V; and before the supply reaches 2.7 V on every 1 ms ramp. The
+   collectors reach at most 1.41 V (ff_hot, 125 C, 1 us ramp) and HOLD is
+   released once in every run (``signoff sim signoff/kakvolt.toml
+   startup``, extracted core). The failure notes give the runs that led here (The rail's pass
    device released with HOLD, G6 slewed on the tail current after release,
    CAS rose on the feed alone, The rail's servo wound up during start-up, VR
    sagged after release at ss_cold and 125 C).
@@ -610,7 +626,7 @@ Supply steps
    apart, at each corner's process and temperature. VR and the amplifier
    on it see the step only through the pass device, whose gate follows VDD
    on its diode, and CAS is fed by a current. The collectors stay at or
-   below 1.21 V, HOLD stays high, and VREF moves by at most 6.1 mV (ss_cold,
+   below 1.21 V, HOLD stays high, and VREF moves by at most 6.0 mV (ss_cold,
    step down) and stays within 1% (``signoff sim signoff/kakvolt.toml
    supply_step``, extracted core). The rows step_collector_max and
    step_hold hold the collectors to 1.5 V and HOLD high.

@@ -301,8 +301,8 @@ which simulates kv_core from its layout key) unless the schematic is named.
        CAS, the amplifier's tail is off and G6 sits on a preset a few tens
        of millivolts from its working point; the pass device stays on until
        the fade ramp FADE rises.
-     - ``startup`` at every corner: 1 us ramps 28.0 and 41.8 us at tt, 40.2
-       and 18.1 us at ss_cold, 23.6 and 36.2 us at ff_hot (-40 and 125 C),
+     - ``startup`` at every corner: 1 us ramps 25.5 and 19.9 us at tt, 38.0
+       and 18.7 us at ss_cold, 22.5 and 26.9 us at ff_hot (-40 and 125 C),
        collectors at most 1.41 V; VOF is preset from VO through XMOB (failure
        notes, VR sagged after release at ss_cold and 125 C).
    * - V4
@@ -362,3 +362,8 @@ which simulates kv_core from its layout key) unless the schematic is named.
      - Blocks collector_max.
      - Internal rail VR, current-fed CAS.
      - ``supply_step`` at each corner: collectors 1.21 V at most, HOLD high.
+   * - V9
+     - Slow MOS, 3.6 V, 125 C: VR climbed back late, VREF 1% high, 51.7 us.
+     - Blocks startup_time_supply_ends.
+     - XCX 1 pF, XMOB 32u/1u.
+     - ``startup``: 27.2 us there, 38.0 us worst.

@@ -567,7 +567,8 @@ The rail's servo wound up during start-up
    * AX held on PV while FADE is low, with XMX at 2.2u/4u so that it then
      carries about its working current: 27.3 and 46.0 us, VR settled by 53
      and 73 us, VREF ending at 1.2007 and 1.2051 V, and every power-up of
-     ``make guesses`` settled. This is the design. In the sign-off run that
+     ``make guesses`` settled. This is the design, with XCX since halved
+     (design review, V9). In the sign-off run that
      followed (``.ci/run`` on a clean clone), ss_cold at 125 C on the 1 us
      ramp read 59.4 us (next note), and the two 1 ms ramps at ss_cold ran
      past the bench's 20 minutes on the loaded machine; alone, the two took
