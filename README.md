@@ -34,15 +34,20 @@ and `doc/failures.rst` the failures met on the way.
 ## Results
 
 The figures below are from the extracted core (kv_core's layout key, the other cells from
-their netlists), from the sign-off run of `.ci/run` on a clean clone of commit 083e715
-(25 minutes on this machine's 8 cores). That commit added XMOB, the rail's start-up preset,
+their netlists). The rows of supply rejection, the three loops, start-up and the supply
+steps are from `signoff sim signoff/kakvolt.toml BENCH` for psrr, loop_core, loop_buf,
+loop_rail, startup and supply_step at the three corners on the circuit of commit 7605b73,
+which halved the rail servo's XCX and widened XMOB. The other rows are from the sign-off
+run of `.ci/run` on a clean clone of commit 083e715 (25 minutes on this machine's 8
+cores); their benches solve DC operating points, where XCX, a capacitor, and XMOB, off
+with NJ at VSS, carry no current. Commit 083e715 added XMOB, the rail's start-up preset,
 which also adds a mismatch draw ahead of every other cell in the netlist, so the 30
 fixed-seed samples are not those of the circuit before it (trim_span's tt sample 1 read
 1.20051 V, and 1.19737 V in a copy of that run with XMOB removed). In the sign-off run of
 commit 27f991d, which gave the same figures, signoff's own table marks every row "met on the
 schematic", while its notes name every cell but kv_core as simulated from its netlist, and
 all 95 `cells.spice` files of the runs under `build/signoff/kakvolt/spec/` hold kv_core as
-"extracted by the project".
+"extracted by the project"; the runs above are labelled the same way.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -54,24 +59,24 @@ all 95 `cells.spice` files of the runs under `build/signoff/kakvolt/spec/` hold 
 | Sigma of untrimmed V_REF, 30 samples | at most 4 mV | 1.89 | | | met |
 | Trim span above and below mid code | at least 20 mV | 23.5, 21.8 | | | met |
 | Leakage replica residual at 125 C (own row) | within 0.05 % | -0.032 | -0.024 | -0.036 | met |
-| PSRR at 10 kHz at VREF | at least 45 dB | 74.0 | 68.1 | 73.8 | met |
-| PSRR at 10 kHz at VO (own row) | at least 45 dB | 75.0 | 68.5 | 76.0 | met |
-| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -80.5 | -71.8 | -82.9 | met |
-| CAS ripple at 10 kHz (own row) | at most -60 dB | -71.8 | -66.5 | -72.4 | met |
+| PSRR at 10 kHz at VREF | at least 45 dB | 75.0 | 70.9 | 74.1 | met |
+| PSRR at 10 kHz at VO (own row) | at least 45 dB | 76.2 | 71.4 | 76.5 | met |
+| Sense-node ripple at 10 kHz (own row) | at most -60 dB | -82.5 | -75.4 | -84.0 | met |
+| CAS ripple at 10 kHz (own row) | at most -60 dB | -72.6 | -69.0 | -72.8 | met |
 | Lowest PSRR, 10 Hz to 10 MHz (own row) | at least 20 dB | 42.3 | 42.1 | 42.2 | met |
-| Phase margin, core loop | at least 55 deg | 62.4 | 61.3 | 65.2 | met at the three corners; not run at the crossings, pending |
+| Phase margin, core loop | at least 55 deg | 62.2 | 61.1 | 64.8 | met at the three corners; not run at the crossings, pending |
 | Phase margin, buffer loop | at least 55 deg | 76.5 | 80.4 | 71.3 | met at the three corners; not run at the crossings, pending |
-| Phase margin, rail loop (own row) | at least 55 deg | 63.2 | 70.6 | 56.3 | met at the three corners; not run at the crossings, pending |
+| Phase margin, rail loop (own row) | at least 55 deg | 63.2 | 70.6 | 56.2 | met at the three corners; not run at the crossings, pending |
 | Supply current less the load | at most 50 uA | 45.1 | | | met |
-| Start-up time to 1%, 1 us ramps, -40 and 125 C | at most 50 us | 28.0, 41.8 | 40.2, 18.1 | 23.6, 36.2 | met at each corner's own supply; every 1 ms ramp gives 0; fails at slow MOS, 3.6 V and 125 C (next row) |
-| Start-up time to 1% at 2.7 and 3.6 V, 1 us and 1 ms ramps, -40 and 125 C (own row) | at most 50 us | | 51.7 at 3.6 V and 125 C | | fails at slow MOS, 3.6 V and 125 C on the 1 us ramp; the other points not yet run in the sign-off; pending |
+| Start-up time to 1%, 1 us ramps, -40 and 125 C | at most 50 us | 25.5, 19.9 | 38.0, 18.7 | 22.5, 26.9 | met; every 1 ms ramp gives 0 |
+| Start-up time to 1% at 2.7 and 3.6 V, 1 us ramps, -40 and 125 C (own row) | at most 50 us | 29.0, 15.3 at 2.7 V; 28.6, 26.8 at 3.6 V | 38.0, 18.7 at 2.7 V; 36.7, 27.2 at 3.6 V | 28.0, 12.6 at 2.7 V; 22.5, 26.9 at 3.6 V | met; every 1 ms ramp gives 0 |
 | Highest npn13G2 collector, power-up and regulation | at most 1.5 V | 1.22 | 1.20 | 1.41 | met |
 | Highest npn13G2 collector, 1 us supply steps 2.7 to 3.6 V and back (own row) | at most 1.5 V | 1.21 | 1.20 | 1.16 | met |
 | HOLD falls during the supply steps (own row) | none | 0 | 0 | 0 | met |
 | Model against transistors | at most 0.5 mV | | | | not built, pending |
 
 A 1 ms ramp settles before the supply reaches 2.7 V, so its start-up time is 0 us. The
-settled, untrimmed VREF after power-up lies between 1.1964 and 1.2092 V over the twelve
+settled, untrimmed VREF after power-up lies between 1.1964 and 1.2092 V over the 36
 power-ups, and the highest collector of any of them is 1.41 V (ff_hot, 125 C, 1 us ramp).
 In the supply steps VREF stays within 1% of its value before the steps at every corner.
 
@@ -115,10 +120,13 @@ check that signoff makes.
 `.ci/run` on a clean clone of commit 083e715 took 25 minutes on this machine's 8 cores
 (pytest 18 s; in the sign-off, side by side, trim_tc's 33 runs took 9 minutes, the twelve
 start-up runs 11 minutes with 9 for the longest, a 1 ms ramp, and supply_step's three runs
-3 minutes).
-Its verdicts were SIGNOFF OPEN for `signoff/kakvolt.toml`, where model_error and the
-loads-on-VDD fault, both in `signoff/pending`, are all that failed, and SIGNOFF PASS for
-`signoff/kv_core.toml`.
+3 minutes). The startup bench has since grown to 36 power-ups, 24 of them for the own row at
+both supply ends, eight of which repeat a corner's own supply (ss_cold at 2.7 V, ff_hot at
+3.6 V); alone it took 36 minutes on the 8 cores (254 processor-minutes, `signoff sim
+signoff/kakvolt.toml startup` on commit 7605b73), with 8 to 17 minutes for each 1 ms ramp.
+The verdicts of the 083e715 run were SIGNOFF OPEN for `signoff/kakvolt.toml`, where
+model_error and the loads-on-VDD fault, both in `signoff/pending`, are all that failed, and
+SIGNOFF PASS for `signoff/kv_core.toml`.
 
 ## Commands
 
