@@ -609,8 +609,8 @@ Start-up on the rail
 
    VREF settles within 1% on the 1 us ramp in 25.5 and 19.9 us at tt, 38.0
    and 18.7 us at ss_cold and 22.5 and 26.9 us at ff_hot, at -40 and 125 C;
-   at the other end of the supply range (own row startup_time_supply_ends)
-   in 29.0 and 15.3 us at tt and 2.7 V, 28.6 and 26.8 us at tt and 3.6 V,
+   at the other end of the supply range (own rows startup_time_2v7 and
+   startup_time_3v6) in 29.0 and 15.3 us at tt and 2.7 V, 28.6 and 26.8 us at tt and 3.6 V,
    36.7 and 27.2 us at ss_cold and 3.6 V and 28.0 and 12.6 us at ff_hot and
    2.7 V; and before the supply reaches 2.7 V on every 1 ms ramp. The
    collectors reach at most 1.41 V (ff_hot, 125 C, 1 us ramp) and HOLD is

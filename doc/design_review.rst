@@ -364,6 +364,6 @@ which simulates kv_core from its layout key) unless the schematic is named.
      - ``supply_step`` at each corner: collectors 1.21 V at most, HOLD high.
    * - V9
      - Slow MOS, 3.6 V, 125 C: VR climbed back late, VREF 1% high, 51.7 us.
-     - Blocks startup_time_supply_ends.
+     - Blocks startup_time_3v6.
      - XCX 1 pF, XMOB 32u/1u.
      - ``startup``: 27.2 us there, 38.0 us worst.

@@ -69,14 +69,14 @@ all 95 `cells.spice` files of the runs under `build/signoff/kakvolt/spec/` hold 
 | Phase margin, rail loop (own row) | at least 55 deg | 63.2 | 70.6 | 56.2 | met at the three corners; not run at the crossings, pending |
 | Supply current less the load | at most 50 uA | 45.1 | | | met |
 | Start-up time to 1%, 1 us ramps, -40 and 125 C | at most 50 us | 25.5, 19.9 | 38.0, 18.7 | 22.5, 26.9 | met; every 1 ms ramp gives 0 |
-| Start-up time to 1% at 2.7 and 3.6 V, 1 us ramps, -40 and 125 C (own row) | at most 50 us | 29.0, 15.3 at 2.7 V; 28.6, 26.8 at 3.6 V | 38.0, 18.7 at 2.7 V; 36.7, 27.2 at 3.6 V | 28.0, 12.6 at 2.7 V; 22.5, 26.9 at 3.6 V | met; every 1 ms ramp gives 0 |
+| Start-up time to 1% at the other supply end, 1 us ramps, -40 and 125 C (own rows startup_time_2v7, startup_time_3v6) | at most 50 us | 29.0, 15.3 at 2.7 V; 28.6, 26.8 at 3.6 V | 36.7, 27.2 at 3.6 V | 28.0, 12.6 at 2.7 V | met; every 1 ms ramp gives 0 |
 | Highest npn13G2 collector, power-up and regulation | at most 1.5 V | 1.22 | 1.20 | 1.41 | met |
 | Highest npn13G2 collector, 1 us supply steps 2.7 to 3.6 V and back (own row) | at most 1.5 V | 1.21 | 1.20 | 1.16 | met |
 | HOLD falls during the supply steps (own row) | none | 0 | 0 | 0 | met |
 | Model against transistors | at most 0.5 mV | | | | not built, pending |
 
 A 1 ms ramp settles before the supply reaches 2.7 V, so its start-up time is 0 us. The
-settled, untrimmed VREF after power-up lies between 1.1964 and 1.2092 V over the 36
+settled, untrimmed VREF after power-up lies between 1.1964 and 1.2092 V over the 28
 power-ups, and the highest collector of any of them is 1.41 V (ff_hot, 125 C, 1 us ramp).
 In the supply steps VREF stays within 1% of its value before the steps at every corner.
 
@@ -120,10 +120,11 @@ check that signoff makes.
 `.ci/run` on a clean clone of commit 083e715 took 25 minutes on this machine's 8 cores
 (pytest 18 s; in the sign-off, side by side, trim_tc's 33 runs took 9 minutes, the twelve
 start-up runs 11 minutes with 9 for the longest, a 1 ms ramp, and supply_step's three runs
-3 minutes). The startup bench has since grown to 36 power-ups, 24 of them for the own row at
-both supply ends, eight of which repeat a corner's own supply (ss_cold at 2.7 V, ff_hot at
-3.6 V); alone it took 36 minutes on the 8 cores (254 processor-minutes, `signoff sim
-signoff/kakvolt.toml startup` on commit 7605b73), with 8 to 17 minutes for each 1 ms ramp.
+3 minutes). The startup bench has since grown to 28 power-ups, 16 of them for the own rows at
+the other end of the supply range. With a single own row at both supply ends, which also
+repeated eight power-ups at the corners' own supply, it ran 36 power-ups in 36 minutes on
+the 8 cores (254 processor-minutes, `signoff sim signoff/kakvolt.toml startup` on commit
+7605b73), with 8 to 17 minutes for each 1 ms ramp.
 The verdicts of the 083e715 run were SIGNOFF OPEN for `signoff/kakvolt.toml`, where
 model_error and the loads-on-VDD fault, both in `signoff/pending`, are all that failed, and
 SIGNOFF PASS for `signoff/kv_core.toml`.
