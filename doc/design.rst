@@ -597,9 +597,8 @@ Start-up on the rail
    about 0.65 V above VO at release; at 8u/1u VOF then lagged VO by about
    60 mV.
 
-   VR reaches VO only through XCC: while VR climbs, S4 climbs with it and
-   draws current through XCC that the first stage has to supply with an
-   offset, so VREF sits high by about 0.1 mV for each nanoampere (schematic
+   A slow climb of VR reaches VO through XCC: S4 climbs with VR and draws
+   current through XCC that the first stage has to supply with an offset, so VREF sits high by about 0.1 mV for each nanoampere (schematic
    runs at ss and 125 C). The late movements of VR after release (VOF
    catching up with VO, the servo trimming XMX) therefore have to be over
    well before the end of the fade. The end of the bias boost moves S4 the
@@ -610,12 +609,21 @@ Start-up on the rail
    VREF settles within 1% on the 1 us ramp in 25.5 and 19.9 us at tt, 38.0
    and 18.7 us at ss_cold and 22.5 and 26.9 us at ff_hot, at -40 and 125 C;
    at the other end of the supply range (own rows startup_time_2v7 and
-   startup_time_3v6) in 29.0 and 15.3 us at tt and 2.7 V, 28.6 and 26.8 us at tt and 3.6 V,
-   36.7 and 27.2 us at ss_cold and 3.6 V and 28.0 and 12.6 us at ff_hot and
-   2.7 V; and before the supply reaches 2.7 V on every 1 ms ramp. The
-   collectors reach at most 1.41 V (ff_hot, 125 C, 1 us ramp) and HOLD is
-   released once in every run (``signoff sim signoff/kakvolt.toml
-   startup``, extracted core). The failure notes give the runs that led here (The rail's pass
+   startup_time_3v6) in 29.0 and 15.3 us at tt and 2.7 V, 28.6 and 26.8 us
+   at tt and 3.6 V, 36.7 and 27.2 us at ss_cold and 3.6 V and 28.0 and
+   12.6 us at ff_hot and 2.7 V; and before the supply reaches 2.7 V on every
+   1 ms ramp. The collectors reach at most 1.41 V (ff_hot, 125 C, 1 us ramp)
+   and HOLD is released once in every run on the 1 us ramp (``signoff sim
+   signoff/kakvolt.toml startup``, extracted core). On the 1 ms ramps at
+   125 C it is not: while the supply passes 1.1 to 1.7 V, before the
+   reference starts, HOLD rises and falls again with VR swinging between
+   0.7 and 1.1 V, four times at ss_cold and twice at tt and 2.7 V in the
+   sign-off run of commit 43f4c65, so the supply sense does not hold the
+   release back at that low a supply. It is not new: the circuit before
+   XCX was halved and XMOB widened gave three and two releases at the same
+   points (scratch copies of the deck, schematic). The settled VREF and
+   the start-up time of those runs are unaffected. The failure notes give
+   the runs that led here (The rail's pass
    device released with HOLD, G6 slewed on the tail current after release,
    CAS rose on the feed alone, The rail's servo wound up during start-up, VR
    sagged after release at ss_cold and 125 C).
